@@ -15,7 +15,8 @@ module amp_cal (
     logic       run;
     logic       busy;
     logic [2:0] bit_index;
-    logic [1:0] phase;
+    logic [2:0] phase;
+    logic [2:0] last_phase;
 
     // Synchronise enable
     // en low clears both stages at once, so the tail turns off without waiting for clk.
@@ -26,23 +27,28 @@ module amp_cal (
 
     assign run = en_sync[1];
 
+    // Give the first trial eight cycles
+    // The oscillator starts from noise on the first trial code, which takes up
+    // to about 50 ns at ss_hot, so the MSB waits twice as long as the others.
+    assign last_phase = (bit_index == 3'd4) ? 3'd7 : 3'd3;
+
     // Step the search
-    // Each bit takes four cycles: trial on the first edge, decision on the fifth.
+    // A bit's trial is set on one edge and decided on the edge after its last phase.
     always_ff @(posedge clk or negedge run) begin
         if (!run) begin
             code      <= 5'd0;
             busy      <= 1'b0;
             done      <= 1'b0;
             bit_index <= 3'd4;
-            phase     <= 2'd0;
+            phase     <= 3'd0;
         end else if (!busy && !done) begin
             code      <= 5'b10000;
             busy      <= 1'b1;
             bit_index <= 3'd4;
-            phase     <= 2'd0;
+            phase     <= 3'd0;
         end else if (busy) begin
-            phase <= phase + 2'd1;
-            if (phase == 2'd3) begin
+            phase <= phase + 3'd1;
+            if (phase == last_phase) begin
                 // comp comes from the comparator's SR latch, which has held it since the strobe edge.
                 if (comp) code[bit_index] <= 1'b0;
                 if (bit_index == 3'd0) begin
@@ -51,15 +57,16 @@ module amp_cal (
                 end else begin
                     code[bit_index - 3'd1] <= 1'b1;
                     bit_index <= bit_index - 3'd1;
+                    phase     <= 3'd0;
                 end
             end
         end
     end
 
-    // Strobe in the second half of the fourth cycle
+    // Strobe in the second half of the last cycle
     always_ff @(negedge clk or negedge run) begin
         if (!run) strobe <= 1'b0;
-        else      strobe <= busy && (phase == 2'd3);
+        else      strobe <= busy && (phase == last_phase);
     end
 
     assign railed = done && (code == 5'd0 || code == 5'd31);
