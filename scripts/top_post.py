@@ -13,7 +13,16 @@ CODE_BITS = ["v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)"]
 SETTLE_MARGIN = 2e-9
 STEADY_SKIP = 20e-9
 HOLD_SPAN = 40e-9
-IDLE_START = 5e-9
+SUPPLY_UP = 10e-9
+STROBE_SPAN = 2e-9
+SETTLE_SPACING = 4e-9
+TRIALS = 5
+TUNE_PLATEAUS = 5
+BAND_EDGES_HZ = {"low": 2.400e9, "high": 2.4835e9}
+
+
+def log(message):
+    print(f"top_post: {message}", file=sys.stderr)
 
 
 def logic_level(wave, supply):
@@ -33,18 +42,51 @@ def code_trace(waves, supply):
 
 
 def tune_windows(time, vtune):
-    """Steady windows of the vtune staircase, in order."""
+    """Steady windows of the vtune staircase, in order: the hold, the tuning plateaus, the supply steps."""
     spans = [span for span in vm.plateaus(time, vtune, 2e-3) if span[1] - span[0] > 30e-9]
-    if len(spans) < 4:
-        raise vm.MeasureError(f"expected four vtune plateaus, found {len(spans)}")
-    return spans[:4]
+    if len(spans) != TUNE_PLATEAUS + 1:
+        raise vm.MeasureError(f"expected {TUNE_PLATEAUS + 1} vtune plateaus, found {len(spans)}")
+    return spans
+
+
+def trial_errors(time, diff, code, strobe_edges, t_done):
+    """Amplitude at each trial's strobe against the level that its envelope settles to."""
+    changes = time[np.nonzero(np.diff(code))[0] + 1]
+    first = time[np.argmax(code > 0)]
+    starts = [first] + [moment for moment in changes if first < moment < t_done - 1e-9]
+    if len(starts) != TRIALS:
+        raise vm.MeasureError(f"found {len(starts)} trials, {TRIALS} expected")
+    ends = starts[1:] + [t_done]
+    times, peaks = vm.envelope(time, diff)
+    errors = []
+    for number, (begin, end) in enumerate(zip(starts, ends), start=1):
+        strobes = strobe_edges[(strobe_edges > begin) & (strobe_edges < end)]
+        if len(strobes) != 1:
+            raise vm.MeasureError(f"trial {number} holds {len(strobes)} strobes, one expected")
+        at_strobe = vm.envelope_mean(times, peaks, strobes[0] - STROBE_SPAN, strobes[0])
+        windows = [end - 1e-9 - (3 - index) * SETTLE_SPACING for index in range(3)]
+        levels = [vm.envelope_mean(times, peaks, stop - SETTLE_SPACING, stop) for stop in windows]
+        settled = vm.settled_level(*levels)
+        trial_code = int(code[np.searchsorted(time, strobes[0])])
+        log(f"trial {number}: code {trial_code}, {at_strobe:.4f} V at the strobe, settles to {settled:.4f} V")
+        errors.append(abs(at_strobe - settled))
+    return errors
+
+
+def plateau_figures(time, diff, common, begin, end):
+    window = (begin + STEADY_SKIP, end - SETTLE_MARGIN)
+    frequency = vm.frequency(time, diff, *window)
+    amplitude = vm.peak_amplitude(time, diff, *window)
+    second = vm.harmonic(time, common, *window, order=2, reference=diff)
+    return frequency, amplitude, second
 
 
 def measure(waves):
     time = waves["time"]
     supply = waves["v(vdd)"]
-    nominal = float(np.median(supply[(time > 5e-9) & (time < 10e-9)]))
+    nominal = float(np.median(supply[(time > 5e-9) & (time < SUPPLY_UP)]))
     diff = waves["v(outp)"] - waves["v(outn)"]
+    common = (waves["v(outp)"] + waves["v(outn)"]) / 2
     enable = vm.crossings(time, waves["v(en)"], 0.5 * nominal)
     if len(enable) != 1:
         raise vm.MeasureError(f"enable rises {len(enable)} times, once expected")
@@ -75,6 +117,11 @@ def measure(waves):
     figures["seed_margin_ns"] = (seed_end[0] - time[trials[0]]) * 1e9
     figures["railed"] = int(logic_level(waves["v(railed)"][-1:], nominal)[0])
 
+    # Compare each trial's strobe with its settled amplitude
+    strobe_edges = vm.crossings(time, waves["v(strobe)"], 0.5 * nominal)
+    errors = trial_errors(time, diff, code, strobe_edges, t_done)
+    figures["strobe_error_mv"] = max(errors) * 1e3
+
     # Measure the calibrated hold at vtune 0.6 V
     hold_start = hold_end - HOLD_SPAN
     if hold_start < t_done:
@@ -85,7 +132,6 @@ def measure(waves):
     figures["amp_v"] = vm.peak_amplitude(time, diff, hold_start, hold_end - SETTLE_MARGIN)
     current = supply_current(waves["i(vsupply)"])
     figures["idd_ma"] = vm.cycle_average(time, current, edges) * 1e3
-    figures["idle_ua"] = vm.window_average(time, current, IDLE_START, t_enable - 0.5e-9) * 1e6
     divider = waves["v(div2_out)"]
     f_div = vm.frequency(time, divider, hold_start, hold_end - SETTLE_MARGIN, 0.5 * nominal)
     figures["div_ratio"] = f_hold / f_div
@@ -102,38 +148,57 @@ def measure(waves):
         raise vm.MeasureError("the divider skips cycles up to the vtune steps")
     figures["lo_start_us"] = (div_edges[start] - t_enable) * 1e6
 
-    # Measure the tuning range
-    tune_freq = []
-    for begin, end, _ in spans[1:3]:
-        tune_freq.append(vm.frequency(time, diff, begin + STEADY_SKIP, end - SETTLE_MARGIN))
-    figures["f_min_ghz"] = vm.lower(*tune_freq) * 1e-9
-    figures["f_max_ghz"] = vm.higher(*tune_freq) * 1e-9
+    # Measure every vtune plateau
+    levels, frequencies, amplitudes, seconds = [], [], [], []
+    for begin, end, level in [(hold_start - STEADY_SKIP, hold_end, spans[0][2])] + spans[1:TUNE_PLATEAUS]:
+        frequency, amplitude, second = plateau_figures(time, diff, common, begin, end)
+        log(f"vtune {level:.3f} V: {frequency * 1e-9:.4f} GHz, {amplitude:.4f} V, "
+            f"common-mode second harmonic {second * 1e3:.2f} mV")
+        levels.append(level)
+        frequencies.append(frequency)
+        amplitudes.append(amplitude)
+        seconds.append(second)
+    lowest = int(np.argmin(levels))
+    highest = int(np.argmax(levels))
+    figures["f_min_ghz"] = vm.lower(frequencies[lowest], frequencies[highest]) * 1e-9
+    figures["f_max_ghz"] = vm.higher(frequencies[lowest], frequencies[highest]) * 1e-9
+    figures["cm_h2_mv"] = max(seconds) * 1e3
 
-    # Measure pushing across the supply step
-    begin, end, _ = spans[3]
+    # Interpolate the amplitude at the band edges
+    for name, target in BAND_EDGES_HZ.items():
+        level = vm.level_at(levels, frequencies, target)
+        if level is None:
+            log(f"{target * 1e-9:.4f} GHz lies outside the tuning range, so amp_band_{name}_v is not printed")
+            continue
+        figures[f"vtune_band_{name}_v"] = level
+        figures[f"amp_band_{name}_v"] = float(np.interp(level, *zip(*sorted(zip(levels, amplitudes)))))
+
+    # Measure pushing and the amplitude after the supply moves
+    begin, end, _ = spans[TUNE_PLATEAUS]
     steps = [span for span in vm.plateaus(time, waves["v(vdd_gen)"], 2e-3) if span[1] - span[0] > 30e-9]
     steps = [(max(low, begin), high, level) for low, high, level in steps if high > begin + 30e-9]
-    if len(steps) < 2:
-        raise vm.MeasureError("no supply step inside the last vtune plateau")
-    settled = []
-    for low, high, _ in steps[:2]:
-        window = (low + STEADY_SKIP, high - SETTLE_MARGIN)
-        settled.append((vm.frequency(time, diff, *window), vm.window_average(time, supply, *window)))
-    delta_v = settled[1][1] - settled[0][1]
+    if len(steps) != 2:
+        raise vm.MeasureError(f"expected two supply plateaus after the tuning steps, found {len(steps)}")
+    low, high, _ = steps[0]
+    window = (low + STEADY_SKIP, high - SETTLE_MARGIN)
+    f_step = vm.frequency(time, diff, *window)
+    delta_v = vm.window_average(time, supply, *window) - vm.window_average(time, supply, hold_start, hold_end - SETTLE_MARGIN)
+    figures["pushing_mhz_per_v"] = abs(f_step - f_hold) / abs(delta_v) * 1e-6
     low, high, _ = steps[1]
-    figures["amp_stepped_v"] = vm.peak_amplitude(time, diff, low + STEADY_SKIP, high - SETTLE_MARGIN)
-    figures["pushing_mhz_per_v"] = abs(settled[1][0] - settled[0][0]) / abs(delta_v) * 1e-6
+    window = (low + STEADY_SKIP, high - SETTLE_MARGIN)
+    figures["supply_moved_v"] = vm.window_average(time, supply, *window)
+    figures["amp_supply_moved_v"] = vm.peak_amplitude(time, diff, *window)
     return figures
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     path = os.path.join(folder, "top.raw")
-    print(f"top_post: reading {path}", file=sys.stderr)
+    log(f"reading {path}")
     try:
         figures = measure(vm.read_raw(path))
     except (vm.MeasureError, KeyError, OSError) as error:
-        print(f"top_post: {error}", file=sys.stderr)
+        log(str(error))
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -151,3 +151,61 @@ def first_steady_edge(ratio_ok):
     if failing[-1] == len(ratio_ok) - 1:
         return None
     return int(failing[-1] + 1)
+
+
+def harmonic(time, wave, start, stop, order, level=0.0, reference=None):
+    """Peak amplitude of one harmonic of a periodic wave over the whole cycles of reference in a window."""
+    reference = wave if reference is None else reference
+    edges = whole_cycles(time, reference, start, stop, level)
+    fundamental = (len(edges) - 1) / (edges[-1] - edges[0])
+    grid = np.linspace(edges[0], edges[-1], 64 * (len(edges) - 1), endpoint=False)
+    values = np.interp(grid, time, wave)
+    phasor = np.mean(values * np.exp(-2j * np.pi * order * fundamental * (grid - grid[0])))
+    return float(2 * abs(phasor))
+
+
+def envelope(time, wave, level=0.0):
+    """Peak of abs(wave - level) in each half cycle, at the time of that peak."""
+    offset = wave - level
+    sign = offset > 0
+    bounds = np.concatenate(([0], np.nonzero(sign[1:] != sign[:-1])[0] + 1, [len(wave)]))
+    times, peaks = [], []
+    for first, last in zip(bounds[:-1], bounds[1:]):
+        index = first + int(np.argmax(np.abs(offset[first:last])))
+        times.append(time[index])
+        peaks.append(abs(offset[index]))
+    return np.array(times), np.array(peaks)
+
+
+def envelope_mean(times, peaks, start, stop):
+    """Mean envelope over [start, stop]; a window with no peak in it fails."""
+    inside = (times >= start) & (times <= stop)
+    if not inside.any():
+        raise MeasureError(f"no envelope sample between {start:.4g} and {stop:.4g} s")
+    return float(np.mean(peaks[inside]))
+
+
+def settled_level(first, second, third):
+    """Level that three equally spaced samples of a first-order settling approach.
+
+    Where the steps do not shrink in one direction, the last sample is taken as settled.
+    """
+    step_one = second - first
+    step_two = third - second
+    if step_one == 0 or step_two * step_one <= 0 or abs(step_two) >= abs(step_one):
+        return third
+    ratio = step_two / step_one
+    return third + step_two * ratio / (1 - ratio)
+
+
+def level_at(xs, ys, target):
+    """x at which the piecewise-linear curve through (xs, ys) first meets target, or None outside it."""
+    xs = np.asarray(xs, dtype=float)
+    ys = np.asarray(ys, dtype=float)
+    order = np.argsort(xs)
+    xs, ys = xs[order], ys[order]
+    for index in range(len(xs) - 1):
+        low, high = ys[index], ys[index + 1]
+        if min(low, high) <= target <= max(low, high) and low != high:
+            return float(xs[index] + (target - low) / (high - low) * (xs[index + 1] - xs[index]))
+    return None

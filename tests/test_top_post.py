@@ -17,11 +17,28 @@ import vcomeasure as vm  # noqa: E402
 from rawfile import write_raw  # noqa: E402
 
 STEP = 4e-12
-STOP = 840.0013e-9
+STOP = 905.0013e-9
 VDD = 1.2
-CODES = [(65e-9, 16), (145e-9, 24), (225e-9, 20), (305e-9, 22), (385e-9, 21)]
-DONE_AT = 465.5e-9
+FAR_SUPPLY = 1.32
+ENABLE_AT = 20e-9
+TRIAL_STARTS = [65e-9, 225e-9, 305e-9, 385e-9, 465e-9]
+TRIAL_CODES = [16, 24, 20, 22, 21]
+TRIAL_LEVELS = [0.95, 1.2, 0.92, 0.75, 0.8123]
+DONE_AT = 545.5e-9
 DIVIDER_START = 120e-9
+SLOW_TAU = 40e-9
+FAST_TAU = 2e-9
+
+# vtune plateaus: level, start, stop, frequency, amplitude
+PLATEAUS = [
+    (0.6, 0.0, 600e-9, 2.4431e9, 0.8123),
+    (0.1, 605e-9, 650e-9, 2.3813e9, 0.7410),
+    (0.35, 655e-9, 700e-9, 2.4102e9, 0.7800),
+    (0.85, 705e-9, 750e-9, 2.4792e9, 0.8400),
+    (1.1, 755e-9, 800e-9, 2.5022e9, 0.8700),
+]
+PUSHING_HZ_PER_V = 123e6
+MOVED_AMPLITUDE = 0.9012
 
 
 def ramp(time, points):
@@ -29,38 +46,78 @@ def ramp(time, points):
     return np.interp(time, times, levels)
 
 
-def synthetic_run(f_low=2.3813e9, f_high=2.5022e9):
-    time = np.arange(0.0, STOP, STEP)
-    vtune = ramp(time, [(0, 0.6), (560e-9, 0.6), (565e-9, 0.1), (640e-9, 0.1), (645e-9, 1.1),
-                        (720e-9, 1.1), (725e-9, 0.6), (STOP, 0.6)])
-    supply_gen = ramp(time, [(0, VDD), (780e-9, VDD), (781e-9, VDD + 0.05), (STOP, VDD + 0.05)])
+def trial_envelope(time, slow_trial=0):
+    """Each trial's amplitude settles exponentially from the last level; one trial settles slowly."""
+    level = np.zeros(len(time))
+    previous = 0.0
+    ends = TRIAL_STARTS[1:] + [DONE_AT]
+    for number, (begin, end, target) in enumerate(zip(TRIAL_STARTS, ends, TRIAL_LEVELS)):
+        tau = SLOW_TAU if number == slow_trial else FAST_TAU
+        inside = (time >= begin) & (time < end)
+        level[inside] = target + (previous - target) * np.exp(-(time[inside] - begin) / tau)
+        previous = target + (previous - target) * np.exp(-(end - begin) / tau)
+    level[time >= DONE_AT] = TRIAL_LEVELS[-1]
+    return level
 
-    # Build a tank frequency that follows the stimulus
-    frequency = np.full(len(time), 2.4431e9)
-    frequency[(time > 565e-9) & (time < 640e-9)] = f_low
-    frequency[(time > 645e-9) & (time < 720e-9)] = f_high
-    frequency[time > 781e-9] += 0.05 * 123e6
+
+def strobe_times():
+    ends = TRIAL_STARTS[1:] + [DONE_AT]
+    return [end - 10e-9 for end in ends]
+
+
+def expected_strobe_error(slow_trial):
+    begin = TRIAL_STARTS[slow_trial]
+    previous = TRIAL_LEVELS[slow_trial - 1] if slow_trial else 0.0
+    target = TRIAL_LEVELS[slow_trial]
+    strobe = strobe_times()[slow_trial]
+    window = np.linspace(strobe - 2e-9, strobe, 2001)
+    return abs(np.mean((previous - target) * np.exp(-(window - begin) / SLOW_TAU)))
+
+
+def synthetic_run(f_low=2.3813e9, f_high=2.5022e9, slow_trial=0, common_second=0.0123):
+    time = np.arange(0.0, STOP, STEP)
+    points = []
+    for level, begin, end, _, _ in PLATEAUS:
+        points += [(begin, level), (end, level)]
+    vtune = ramp(time, points + [(805e-9, 0.6), (STOP, 0.6)])
+    supply_gen = ramp(time, [(0, 0), (1e-9, VDD), (805e-9, VDD), (806e-9, VDD + 0.05), (850e-9, VDD + 0.05),
+                             (860e-9, FAR_SUPPLY), (STOP, FAR_SUPPLY)])
+
+    # Build a tank frequency and amplitude that follow the stimulus
+    frequency = np.full(len(time), PLATEAUS[0][3])
+    amplitude = trial_envelope(time, slow_trial)
+    for index, (_, begin, end, plateau_frequency, plateau_amplitude) in enumerate(PLATEAUS[1:]):
+        inside = (time > begin) & (time < end)
+        frequency[inside] = [f_low, PLATEAUS[2][3], PLATEAUS[3][3], f_high][index]
+        amplitude[inside] = plateau_amplitude
+    frequency[(time > 806e-9) & (time < 850e-9)] += 0.05 * PUSHING_HZ_PER_V
+    frequency[time > 850e-9] += 0.12 * PUSHING_HZ_PER_V
+    amplitude[time > 855e-9] = MOVED_AMPLITUDE
     phase = 2 * math.pi * np.cumsum(frequency) * STEP
-    amplitude = 0.8123 * np.clip((time - 70e-9) / 30e-9, 0.0, 1.0)
     diff = amplitude * np.sin(phase)
+    common = 0.6 + common_second * np.cos(2 * phase + 0.4)
 
     divider = np.where((np.floor(phase / (2 * math.pi) - 0.3) % 2 == 1) & (time > DIVIDER_START), VDD, 0.0)
     code = np.zeros(len(time), dtype=int)
-    for start, value in CODES:
-        code[time >= start] = value
+    for begin, value in zip(TRIAL_STARTS, TRIAL_CODES):
+        code[time >= begin] = value
+    strobe = np.zeros(len(time))
+    for moment in strobe_times():
+        strobe[(time >= moment) & (time < moment + 20e-9)] = VDD
     waves = {
         "time": time,
-        "v(outp)": 0.6 + diff / 2,
-        "v(outn)": 0.6 - diff / 2,
+        "v(outp)": common + diff / 2,
+        "v(outn)": common - diff / 2,
         "v(div2_out)": divider,
         "v(vtune_gen)": vtune,
         "v(vdd_gen)": supply_gen,
         "v(vdd)": supply_gen - 0.001,
-        "v(en)": np.where(time > 10e-9, VDD, 0.0),
+        "v(en)": np.where(time > ENABLE_AT, VDD, 0.0),
+        "v(strobe)": strobe,
         "v(done)": np.where(time > DONE_AT, VDD, 0.0),
         "v(railed)": np.zeros(len(time)),
         "v(xseed.gate)": np.where(time < 120e-9, 1.0, 0.0),
-        "i(vsupply)": np.where(time > 10e-9, -3.512e-3 * (1 + 0.1 * np.sin(phase)), -21e-6),
+        "i(vsupply)": np.where(time > ENABLE_AT, -3.512e-3 * (1 + 0.1 * np.sin(phase)), -2.1e-6),
     }
     for bit in range(5):
         waves[f"v(code{bit})"] = VDD * ((code >> bit) & 1)
@@ -76,19 +133,18 @@ def test_calibration_figures(figures):
     assert figures["code"] == 21
     assert figures["railed"] == 0
     assert figures["seed_margin_ns"] == pytest.approx(55.0, abs=0.1)
-    assert figures["settle_us"] == pytest.approx(DONE_AT * 1e6 - 0.01, abs=2e-3)
+    assert figures["settle_us"] == pytest.approx((DONE_AT - ENABLE_AT) * 1e6, abs=2e-3)
 
 
 def test_hold_figures(figures):
     assert figures["f_mid_ghz"] == pytest.approx(2.4431, rel=1e-5)
     assert figures["amp_v"] == pytest.approx(0.8123, rel=5e-3)
     assert figures["idd_ma"] == pytest.approx(3.512, rel=1e-3)
-    assert figures["idle_ua"] == pytest.approx(21.0, rel=1e-3)
     assert figures["div_ratio"] == pytest.approx(2.0, abs=2e-3)
 
 
 def test_divider_start(figures):
-    assert figures["lo_start_us"] == pytest.approx(DIVIDER_START * 1e6 - 0.01, abs=2e-3)
+    assert figures["lo_start_us"] == pytest.approx((DIVIDER_START - ENABLE_AT) * 1e6, abs=2e-3)
 
 
 def test_tuning_and_pushing(figures):
@@ -103,9 +159,49 @@ def test_tuning_in_reverse_order():
     assert reverse["f_max_ghz"] == pytest.approx(2.5022, rel=1e-5)
 
 
+def test_band_edge_amplitudes(figures):
+    # 2.400 GHz lies between the plateaus at 0.1 and 0.35 V, 2.4835 GHz between 0.85 and 1.1 V
+    low = 0.1 + (2.400e9 - 2.3813e9) / (2.4102e9 - 2.3813e9) * 0.25
+    high = 0.85 + (2.4835e9 - 2.4792e9) / (2.5022e9 - 2.4792e9) * 0.25
+    assert figures["vtune_band_low_v"] == pytest.approx(low, abs=2e-3)
+    assert figures["vtune_band_high_v"] == pytest.approx(high, abs=2e-3)
+    assert figures["amp_band_low_v"] == pytest.approx(0.741 + (low - 0.1) / 0.25 * 0.039, abs=2e-3)
+    assert figures["amp_band_high_v"] == pytest.approx(0.84 + (high - 0.85) / 0.25 * 0.03, abs=2e-3)
+
+
+def test_band_edge_outside_the_range_is_not_printed():
+    narrow = top_post.measure(synthetic_run(f_low=2.4051e9))
+    assert "amp_band_low_v" not in narrow
+    assert "amp_band_high_v" in narrow
+
+
+def test_common_mode_second_harmonic(figures):
+    assert figures["cm_h2_mv"] == pytest.approx(12.3, rel=1e-2)
+
+
+def test_supply_moved(figures):
+    assert figures["supply_moved_v"] == pytest.approx(FAR_SUPPLY - 0.001, abs=1e-4)
+    assert figures["amp_supply_moved_v"] == pytest.approx(MOVED_AMPLITUDE, rel=5e-3)
+
+
+@pytest.mark.parametrize("slow_trial", [0, 3])
+def test_strobe_error_picks_the_slow_trial(slow_trial):
+    found = top_post.measure(synthetic_run(slow_trial=slow_trial))
+    expected = expected_strobe_error(slow_trial) * 1e3
+    assert expected > 20
+    assert found["strobe_error_mv"] == pytest.approx(expected, rel=0.05)
+
+
 def test_search_that_never_ends_fails():
     waves = synthetic_run()
     waves["v(done)"] = np.zeros(len(waves["time"]))
+    with pytest.raises(vm.MeasureError):
+        top_post.measure(waves)
+
+
+def test_missing_strobe_fails():
+    waves = synthetic_run()
+    waves["v(strobe)"] = np.zeros(len(waves["time"]))
     with pytest.raises(vm.MeasureError):
         top_post.measure(waves)
 

@@ -118,3 +118,45 @@ def test_header_without_data_fails(tmp_path):
 def test_missing_raw_fails(tmp_path):
     with pytest.raises(OSError):
         vm.read_raw(tmp_path / "absent.raw")
+
+
+def test_second_harmonic_of_known_wave():
+    time, wave = sinusoid()
+    common = 0.6 + 0.0171 * np.sin(2 * (2 * math.pi * F0 * time + 0.3) + 1.1)
+    assert vm.harmonic(time, common, 1e-9, 39e-9, order=2, reference=wave) == pytest.approx(0.0171, rel=1e-3)
+    assert vm.harmonic(time, common, 1e-9, 39e-9, order=1, reference=wave) < 1e-4
+
+
+def test_envelope_follows_a_ramp():
+    time, wave = sinusoid()
+    ramped = wave * time / time[-1]
+    times, peaks = vm.envelope(time, ramped)
+    # The last half cycle is cut off by the end of the run.
+    assert np.allclose(peaks[:-1], AMPLITUDE * times[:-1] / time[-1], atol=1e-3)
+    assert vm.envelope_mean(times, peaks, 19e-9, 21e-9) == pytest.approx(AMPLITUDE / 2, rel=2e-2)
+
+
+def test_envelope_window_without_samples_fails():
+    time, wave = sinusoid()
+    times, peaks = vm.envelope(time, wave)
+    with pytest.raises(vm.MeasureError):
+        vm.envelope_mean(times, peaks, 50e-9, 60e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settled_level_of_exponential(sign):
+    level = 0.8
+    samples = [level - sign * 0.1 * math.exp(-k * 4e-9 / 20e-9) for k in range(3)]
+    assert vm.settled_level(*samples) == pytest.approx(level, abs=1e-9)
+
+
+def test_settled_level_takes_the_last_sample_when_not_settling():
+    assert vm.settled_level(0.80, 0.81, 0.83) == 0.83
+    assert vm.settled_level(0.80, 0.81, 0.805) == 0.805
+    assert vm.settled_level(0.80, 0.80, 0.80) == 0.80
+
+
+def test_level_at_in_both_orders():
+    assert vm.level_at([0.1, 0.35, 0.6], [2.38e9, 2.41e9, 2.44e9], 2.4e9) == pytest.approx(0.1 + 0.25 * 2 / 3)
+    assert vm.level_at([0.6, 0.35, 0.1], [2.44e9, 2.41e9, 2.38e9], 2.4e9) == pytest.approx(0.1 + 0.25 * 2 / 3)
+    assert vm.level_at([0.1, 0.6], [2.38e9, 2.44e9], 2.5e9) is None
