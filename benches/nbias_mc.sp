@@ -3,8 +3,9 @@ NMOS gate bias mismatch
 .include $ROOT/benches/fixtures/coil.sp
 .include $ROOT/benches/fixtures/refs.sp
 
-* Supply and bias reference
+* Supply, enable and bias reference
 vsupply vdd 0 {vdd}
+ven en 0 {vdd}
 xiref iref ref_iref
 
 * Code 31 through a driver resistance
@@ -16,8 +17,8 @@ rbit3 drive b3 1k
 rbit4 drive b4 1k
 
 * Pair, bias and DAC with the coil for the DC path
-xdac tail b0 b1 b2 b3 b4 iref vbd vdd 0 tail_dac
-xnbias vbn vbd vdd 0 nbias
+xdac tail b0 b1 b2 b3 b4 en iref vbd vdd 0 tail_dac
+xnbias vbn en vbd vdd 0 nbias
 xpair outp outn tail vbn vdd 0 vco_pair
 xcoil outp outn coil
 

@@ -3,8 +3,9 @@ VCO pair operating point
 .include $ROOT/benches/fixtures/coil.sp
 .include $ROOT/benches/fixtures/refs.sp
 
-* Supply and bias reference
+* Supply, enable and bias reference
 vsupply vdd 0 {vdd}
+ven en 0 {vdd}
 xiref iref ref_iref
 
 * Code pins at code 31, static levels through a driver resistance
@@ -20,11 +21,16 @@ rbit3 drive3 b3 1k
 rbit4 drive4 b4 1k
 
 * Core without varactors and fixed caps, coil for the DC path
-xdac dactail b0 b1 b2 b3 b4 iref vbd vdd 0 tail_dac
-xnbias vbn vbd vdd 0 nbias
+xdac dactail b0 b1 b2 b3 b4 en iref vbd vdd 0 tail_dac
+xnbias vbn en vbd vdd 0 nbias
 xpair outp outn tail vbn vdd 0 vco_pair
 xcoil outp outn coil
 vsense tail dactail 0
+
+* Bench copy of the DAC at code 31, its tail forced
+xdaccopy forced b0 b1 b2 b3 b4 en irefcopy vbdcopy vdd 0 tail_dac
+xirefcopy irefcopy ref_iref
+vforce forced 0 0.15
 
 * Bench copy of the pair, its nodes forced to the operating point above
 * Stepping one forced node at a time gives each device's gm without reading
@@ -44,6 +50,15 @@ let itail = i(vsense)
 set vtail31 = $&v(tail)
 set vcm31 = $&vcm
 set itail31 = $&itail
+
+* Force the copy 30 mV either side of the code 31 tail
+alter vforce dc = $vtail31 - 0.03
+op
+set ibelow = $&i(vforce)
+alter vforce dc = $vtail31 + 0.03
+op
+let dac_slope_pct = 100 * (i(vforce) - $ibelow) / $itail31
+set slope = $&dac_slope_pct
 
 * Operate at code 16
 alter vbit0 dc = 0
@@ -92,6 +107,7 @@ let vtail31_v = $vtail31
 let vcm16_v = $vcm16
 let itail16_ma = $itail16 * 1e3
 let itail31_ma = $itail31 * 1e3
-print vtail_v vcm_v vbn_v gmn_ms gmp_ms vlim_v
+let dac_slope_pct = abs($slope)
+print vtail_v vcm_v vbn_v gmn_ms gmp_ms vlim_v dac_slope_pct
 print vtail16_v vtail31_v vcm16_v itail16_ma itail31_ma
 .endc

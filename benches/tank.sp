@@ -3,8 +3,9 @@ VCO tank AC
 .include $ROOT/benches/fixtures/coil.sp
 .include $ROOT/benches/fixtures/refs.sp
 
-* Supply and bias reference
+* Supply, enable and bias reference
 vsupply vdd 0 {vdd}
+ven en 0 {vdd}
 xiref iref ref_iref
 
 * Biased copy of the core at code 21, for the tank common mode
@@ -18,8 +19,8 @@ rbit1 drive1 b1 1k
 rbit2 drive2 b2 1k
 rbit3 drive3 b3 1k
 rbit4 drive4 b4 1k
-xdac biastail b0 b1 b2 b3 b4 iref vbd vdd 0 tail_dac
-xnbias vbn vbd vdd 0 nbias
+xdac biastail b0 b1 b2 b3 b4 en iref vbd vdd 0 tail_dac
+xnbias vbn en vbd vdd 0 nbias
 xbiaspair biasp biasn biastail vbn vdd 0 vco_pair
 xbiascoil biasp biasn coil
 

@@ -1,72 +1,110 @@
 * VCO tail current DAC
 
-.subckt tail_dac tail b0 b1 b2 b3 b4 iref vbd vdd vss
+.subckt tail_dac tail b0 b1 b2 b3 b4 en iref vbd vdd vss
 
-* Bias diode
-* The detector and nbias mirror this exact geometry from vbd.
+* Reference diode, 25 uA from iref
+* The detector, nbias and the unit bias feed mirror this exact geometry from vbd.
+* It stays biased with en low, because its current comes from the iref pin and not from vdd.
 xdiode iref iref vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 
-* Bias-line filter and decoupling, about 150 ohm and 1.9 pF
+* Reference line filter, about 150 ohm and 0.8 pF
 * Keep the diode connected at iref and reach vbd through the rppd. With the
 * gate on vbd and the drain on iref, ngspice found a false operating point
 * at ff_hot with vbd near -4e14 V.
 xfilter iref vbd vss rppd w=2u l=1u
-xdecouple vbd vss cap_cmim w=36u l=36u
+xdecouple vbd vss cap_cmim w=20u l=20u
 
-* Bit drivers, two inverters so that a high bit turns its units on
-xinv0a n0 b0 vdd vss sg13g2_inv_1
-xinv0b s0 n0 vdd vss sg13g2_inv_1
-xinv1a n1 b1 vdd vss sg13g2_inv_1
-xinv1b s1 n1 vdd vss sg13g2_inv_1
-xinv2a n2 b2 vdd vss sg13g2_inv_1
-xinv2b s2 n2 vdd vss sg13g2_inv_1
-xinv3a n3 b3 vdd vss sg13g2_inv_1
-xinv3b s3 n3 vdd vss sg13g2_inv_2
-xinv4a n4 b4 vdd vss sg13g2_inv_1
-xinv4b s4 n4 vdd vss sg13g2_inv_4
+* Unit bias feed, 400 uA from sixteen reference copies
+* The feed sets the bias line's impedance. A code step kicks vbt through the
+* units' drain overlap, and at 400 uA the kick settles in about 4 ns, where
+* 200 uA took 10 ns (tail_dac at ss_cold).
+xsink1 feed vbd sinkoff vss sg13_lv_nmos w=2u l=0.5u ng=1
+xsink2 feed vbd sinkoff vss sg13_lv_nmos w=2u l=0.5u ng=1
+xsink3 feed vbd sinkoff vss sg13_lv_nmos w=2u l=0.5u ng=1
+xsink4 feed vbd sinkoff vss sg13_lv_nmos w=2u l=0.5u ng=1
+xsink5 feed vbd sinkoff vss sg13_lv_nmos w=2u l=0.5u ng=1
+xsink6 feed vbd sinkoff vss sg13_lv_nmos w=2u l=0.5u ng=1
+xsink7 feed vbd sinkoff vss sg13_lv_nmos w=2u l=0.5u ng=1
+xsink8 feed vbd sinkoff vss sg13_lv_nmos w=2u l=0.5u ng=1
+xsink9 feed vbd sinkoff vss sg13_lv_nmos w=2u l=0.5u ng=1
+xsink10 feed vbd sinkoff vss sg13_lv_nmos w=2u l=0.5u ng=1
+xsink11 feed vbd sinkoff vss sg13_lv_nmos w=2u l=0.5u ng=1
+xsink12 feed vbd sinkoff vss sg13_lv_nmos w=2u l=0.5u ng=1
+xsink13 feed vbd sinkoff vss sg13_lv_nmos w=2u l=0.5u ng=1
+xsink14 feed vbd sinkoff vss sg13_lv_nmos w=2u l=0.5u ng=1
+xsink15 feed vbd sinkoff vss sg13_lv_nmos w=2u l=0.5u ng=1
+xsink16 feed vbd sinkoff vss sg13_lv_nmos w=2u l=0.5u ng=1
+xsinken sinkoff en vss vss sg13_lv_nmos w=16u l=0.13u ng=4
+xpdiode feed feed vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16
+xpsource vbt feed vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16
+xpoff feed en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* Unit bias diode
+* 272/0.8 um at 400 uA is the units' current density, about 1.5 uA a square,
+* low enough that the units saturate near 0.12 V of V(tail).
+xbias vbt vbt vss vss sg13_lv_nmos w=272u l=0.8u ng=34
+
+* Bit drivers, forced off with en low
+xnand0 n0 b0 en vdd vss sg13g2_nand2_1
+xinv0 s0 n0 vdd vss sg13g2_inv_1
+xnand1 n1 b1 en vdd vss sg13g2_nand2_1
+xinv1 s1 n1 vdd vss sg13g2_inv_1
+xnand2 n2 b2 en vdd vss sg13g2_nand2_1
+xinv2 s2 n2 vdd vss sg13g2_inv_1
+xnand3 n3 b3 en vdd vss sg13g2_nand2_1
+xinv3 s3 n3 vdd vss sg13g2_inv_2
+xnand4 n4 b4 en vdd vss sg13g2_nand2_1
+xinv4 s4 n4 vdd vss sg13g2_inv_4
 
 * Drain switches
-* 8 um a unit at L = 0.13 um drops about 13 mV at 0.15 V tail, tt.
-xs0 tail s0 d0 vss sg13_lv_nmos w=8u l=0.13u ng=2
-xs1 tail s1 d1 vss sg13_lv_nmos w=16u l=0.13u ng=4
-xs2 tail s2 d2 vss sg13_lv_nmos w=32u l=0.13u ng=8
-xs3 tail s3 d3 vss sg13_lv_nmos w=64u l=0.13u ng=16
-xs4 tail s4 d4 vss sg13_lv_nmos w=128u l=0.13u ng=32
+* 16 um a unit at L = 0.13 um drops about 6 mV at full scale, tt.
+xs0 tail s0 d0 vss sg13_lv_nmos w=16u l=0.13u ng=4
+xs1 tail s1 d1 vss sg13_lv_nmos w=32u l=0.13u ng=8
+xs2 tail s2 d2 vss sg13_lv_nmos w=64u l=0.13u ng=16
+xs3 tail s3 d3 vss sg13_lv_nmos w=128u l=0.13u ng=32
+xs4 tail s4 d4 vss sg13_lv_nmos w=256u l=0.13u ng=64
 
-* Unit sources, gates always on vbd
-* 13.5/0.5 um in seven fingers gives 129 uA at V(tail) = 0.15 V, tt.
-* The units run at the diode's Vov of about 0.2 V, so the current still rises
-* with V(tail) (3.6 mA at 0.12 V, 4.3 mA at 0.2 V, full scale, tt).
-xu0 d0 vbd vss vss sg13_lv_nmos w=13.5u l=0.5u ng=7
-xu1a d1 vbd vss vss sg13_lv_nmos w=13.5u l=0.5u ng=7
-xu1b d1 vbd vss vss sg13_lv_nmos w=13.5u l=0.5u ng=7
-xu2a d2 vbd vss vss sg13_lv_nmos w=13.5u l=0.5u ng=7
-xu2b d2 vbd vss vss sg13_lv_nmos w=13.5u l=0.5u ng=7
-xu2c d2 vbd vss vss sg13_lv_nmos w=13.5u l=0.5u ng=7
-xu2d d2 vbd vss vss sg13_lv_nmos w=13.5u l=0.5u ng=7
-xu3a d3 vbd vss vss sg13_lv_nmos w=13.5u l=0.5u ng=7
-xu3b d3 vbd vss vss sg13_lv_nmos w=13.5u l=0.5u ng=7
-xu3c d3 vbd vss vss sg13_lv_nmos w=13.5u l=0.5u ng=7
-xu3d d3 vbd vss vss sg13_lv_nmos w=13.5u l=0.5u ng=7
-xu3e d3 vbd vss vss sg13_lv_nmos w=13.5u l=0.5u ng=7
-xu3f d3 vbd vss vss sg13_lv_nmos w=13.5u l=0.5u ng=7
-xu3g d3 vbd vss vss sg13_lv_nmos w=13.5u l=0.5u ng=7
-xu3h d3 vbd vss vss sg13_lv_nmos w=13.5u l=0.5u ng=7
-xu4a d4 vbd vss vss sg13_lv_nmos w=13.5u l=0.5u ng=7
-xu4b d4 vbd vss vss sg13_lv_nmos w=13.5u l=0.5u ng=7
-xu4c d4 vbd vss vss sg13_lv_nmos w=13.5u l=0.5u ng=7
-xu4d d4 vbd vss vss sg13_lv_nmos w=13.5u l=0.5u ng=7
-xu4e d4 vbd vss vss sg13_lv_nmos w=13.5u l=0.5u ng=7
-xu4f d4 vbd vss vss sg13_lv_nmos w=13.5u l=0.5u ng=7
-xu4g d4 vbd vss vss sg13_lv_nmos w=13.5u l=0.5u ng=7
-xu4h d4 vbd vss vss sg13_lv_nmos w=13.5u l=0.5u ng=7
-xu4i d4 vbd vss vss sg13_lv_nmos w=13.5u l=0.5u ng=7
-xu4j d4 vbd vss vss sg13_lv_nmos w=13.5u l=0.5u ng=7
-xu4k d4 vbd vss vss sg13_lv_nmos w=13.5u l=0.5u ng=7
-xu4l d4 vbd vss vss sg13_lv_nmos w=13.5u l=0.5u ng=7
-xu4m d4 vbd vss vss sg13_lv_nmos w=13.5u l=0.5u ng=7
-xu4n d4 vbd vss vss sg13_lv_nmos w=13.5u l=0.5u ng=7
-xu4o d4 vbd vss vss sg13_lv_nmos w=13.5u l=0.5u ng=7
-xu4p d4 vbd vss vss sg13_lv_nmos w=13.5u l=0.5u ng=7
+* Keep-alive unit, on whenever en is high
+* One unit under every code holds the tank common mode near its working level
+* at code 0, so the first trial does not wait for the common mode to fall from
+* vdd through the NMOS gates' coupling and bias network.
+xskeep tail en dkeep vss sg13_lv_nmos w=16u l=0.13u ng=4
+xukeep dkeep vbt vss vss sg13_lv_nmos w=104u l=0.8u ng=13
+
+* Unit sources, gates always on vbt
+* 104/0.8 um in 8 um fingers gives about 125 uA at tt. The full-scale current
+* moves 6 to 8% for V(tail) 30 mV either side of its code 31 point (pair_op),
+* where the first cut's 13.5/0.5 um units in triode moved 15 to 18%.
+xu0 d0 vbt vss vss sg13_lv_nmos w=104u l=0.8u ng=13
+xu1a d1 vbt vss vss sg13_lv_nmos w=104u l=0.8u ng=13
+xu1b d1 vbt vss vss sg13_lv_nmos w=104u l=0.8u ng=13
+xu2a d2 vbt vss vss sg13_lv_nmos w=104u l=0.8u ng=13
+xu2b d2 vbt vss vss sg13_lv_nmos w=104u l=0.8u ng=13
+xu2c d2 vbt vss vss sg13_lv_nmos w=104u l=0.8u ng=13
+xu2d d2 vbt vss vss sg13_lv_nmos w=104u l=0.8u ng=13
+xu3a d3 vbt vss vss sg13_lv_nmos w=104u l=0.8u ng=13
+xu3b d3 vbt vss vss sg13_lv_nmos w=104u l=0.8u ng=13
+xu3c d3 vbt vss vss sg13_lv_nmos w=104u l=0.8u ng=13
+xu3d d3 vbt vss vss sg13_lv_nmos w=104u l=0.8u ng=13
+xu3e d3 vbt vss vss sg13_lv_nmos w=104u l=0.8u ng=13
+xu3f d3 vbt vss vss sg13_lv_nmos w=104u l=0.8u ng=13
+xu3g d3 vbt vss vss sg13_lv_nmos w=104u l=0.8u ng=13
+xu3h d3 vbt vss vss sg13_lv_nmos w=104u l=0.8u ng=13
+xu4a d4 vbt vss vss sg13_lv_nmos w=104u l=0.8u ng=13
+xu4b d4 vbt vss vss sg13_lv_nmos w=104u l=0.8u ng=13
+xu4c d4 vbt vss vss sg13_lv_nmos w=104u l=0.8u ng=13
+xu4d d4 vbt vss vss sg13_lv_nmos w=104u l=0.8u ng=13
+xu4e d4 vbt vss vss sg13_lv_nmos w=104u l=0.8u ng=13
+xu4f d4 vbt vss vss sg13_lv_nmos w=104u l=0.8u ng=13
+xu4g d4 vbt vss vss sg13_lv_nmos w=104u l=0.8u ng=13
+xu4h d4 vbt vss vss sg13_lv_nmos w=104u l=0.8u ng=13
+xu4i d4 vbt vss vss sg13_lv_nmos w=104u l=0.8u ng=13
+xu4j d4 vbt vss vss sg13_lv_nmos w=104u l=0.8u ng=13
+xu4k d4 vbt vss vss sg13_lv_nmos w=104u l=0.8u ng=13
+xu4l d4 vbt vss vss sg13_lv_nmos w=104u l=0.8u ng=13
+xu4m d4 vbt vss vss sg13_lv_nmos w=104u l=0.8u ng=13
+xu4n d4 vbt vss vss sg13_lv_nmos w=104u l=0.8u ng=13
+xu4o d4 vbt vss vss sg13_lv_nmos w=104u l=0.8u ng=13
+xu4p d4 vbt vss vss sg13_lv_nmos w=104u l=0.8u ng=13
 
 .ends tail_dac
