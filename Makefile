@@ -5,9 +5,9 @@ BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl fixtures test pytest signoff top clean
+.PHONY: all rtl fixtures test pytest signoff top crossings clean
 
-all: rtl fixtures
+all: rtl fixtures layout-netlist
 
 # compile the search for the co-simulation
 rtl: $(BUILD)/rtl/amp_cal_cosim.vvp
@@ -32,10 +32,56 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Run every configuration, and fail at the end if any failed.
 signoff: all
-	@set -e; for config in $(SIGNOFF_CONFIGS); do \
+	@failed=""; for config in $(SIGNOFF_CONFIGS); do \
 		echo "signoff run $$config"; \
-		signoff run $$config; \
+		signoff run $$config || failed="$$failed $$config"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "signoff: failed:$$failed"; exit 1; fi
+
+# draw the VCO core and its leaf cells with the kit's PCells and check the project's own rules
+PYTHON_EXE ?= /opt/eda/bin/python3
+LAYOUT_CELLS := vco_pair vco_caps vco_varactor tail_dac vco_core
+LAYOUT_PICTURE := doc/core-layout.png
+
+.PHONY: layout layout-netlist layout-picture layout-capacitance
+
+layout:
+	$(PYTHON_EXE) layout/core.py --out $(BUILD)/gds --work $(BUILD)/layout
+	$(PYTHON_EXE) layout/rules.py $(LAYOUT_CELLS:%=$(BUILD)/gds/%.gds)
+
+# write the netlists that signoff simulates in place of Magic's for the cells with varactors
+layout-netlist: layout
+	$(PYTHON_EXE) layout/extract.py $(BUILD)/gds/vco_varactor.gds vco_varactor $(BUILD)/layout/vco_varactor.spice \
+		--schematic ip/vco_varactor.sp --work $(BUILD)/layout/extract
+	$(PYTHON_EXE) layout/extract.py $(BUILD)/gds/vco_core.gds vco_core $(BUILD)/layout/vco_core.spice \
+		--schematic ip/vco_core.sp --prefix xvaractor_ --work $(BUILD)/layout/extract
+
+# draw the core's picture for the documents
+layout-picture: layout
+	$(PYTHON_EXE) layout/picture.py $(BUILD)/gds/vco_core.gds $(LAYOUT_PICTURE)
+
+# print the differential capacitance that the drawn core adds to the tank at typical, against
+# the schematic with its estimated wire loads, for the trim of the fixed caps
+layout-capacitance: layout-netlist
+	@for view in --schematic ""; do \
+		signoff sim signoff/vco_core.toml core_ac --corner tt $$view | sed -n 's/.*c_core_ff=\([-0-9.e+]*\).*/\1/p'; \
+	done | awk 'NR == 1 {schematic = $$1} NR == 2 {drawn = $$1} \
+		END {printf "layout-capacitance: schematic %.1f fF, drawn %.1f fF, added %.1f fF differential\n", schematic, drawn, drawn - schematic}'
+
+# run each block's shortest bench once at each crossing of the ranges, outside CI
+CROSSING_BENCHES := pair_op tank det_trip comparator lo_div lo_loop seed_noise idle
+CROSSING_CORNERS := ss_cold_bcs ff_hot_wcs ss_cold_high_supply ff_hot_low_supply
+
+crossings: all
+	@mkdir -p $(BUILD)/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+		for corner in $(CROSSING_CORNERS); do \
+			echo "crossings: $$bench at $$corner"; \
+			signoff sim -j 1 benches/crossings/crossings.toml $$bench --corner $$corner \
+				--out $(BUILD)/crossings/$$bench-$$corner 2>&1 | tee -a $(BUILD)/crossings/summary.txt; \
+		done; \
 	done
 
 clean:
