@@ -9,21 +9,26 @@ rtankp cm meter_p 115
 vmeter meter_p tankp 0
 rtankn cm tankn 115
 vdd vdd 0 {vdd}
+ven en 0 {vdd}
 
 * Buffer with its loop opened at the feedback resistor
 * vinj and iinj carry no DC, so the operating point is the closed-loop one.
-xbufp tankp lo_p vdd 0 gate feedback lo_buffer_core
+xbufp tankp lo_p_int en vdd 0 gate feedback lo_buffer_core
 vinj gate feedback dc 0 ac 1
 iinj 0 gate dc 0 ac 0
 
-* Divider and its next stage as the load
-xdiv lo_p div_out vdd 0 div2
+* Divider, pin driver and their loads
+xdiv lo_p_int div_out en vdd 0 div2
 xloadp load_p div_out vdd 0 sg13g2_inv_1
+xdrvp lo_p_int lo_p vdd 0 lo_driver
+cpinp lo_p 0 50f
 
 * Other side, loop closed, with its dummy divider
-xbufn tankn lo_n vdd 0 lo_buffer
-xdummy lo_n dummy_out vdd 0 div2
+xbufn tankn lo_n_int en vdd 0 lo_buffer
+xdummy lo_n_int dummy_out en vdd 0 div2
 xloadn load_n dummy_out vdd 0 sg13g2_inv_1
+xdrvn lo_n_int lo_n vdd 0 lo_driver
+cpinn lo_n 0 50f
 
 .control
 save v(gate) v(feedback) i(vinj) i(vmeter) v(tankp)
@@ -31,6 +36,8 @@ save v(gate) v(feedback) i(vinj) i(vmeter) v(tankp)
 * Inject a series voltage
 echo "voltage injection"
 op
+let bias_v = v(gate)
+print bias_v
 ac dec 40 100k 20g
 let loop_voltage = -v(feedback) / v(gate)
 
@@ -71,6 +78,7 @@ alter iinj acmag = 0
 alter vcm acmag = 1
 ac lin 1 2.44g 2.44g
 let cin_ff = real(imag(i(vmeter) / v(tankp)) / (2 * pi * 2.44g) * 1e15)
-print cin_ff
+let gin_us = real(i(vmeter) / v(tankp)) * 1e6
+print cin_ff gin_us
 .endc
 .end
