@@ -2,8 +2,8 @@ Comparator offset and decision time
 .param input_diff = 0
 .param overdrive = 5m
 
-* The inputs sit near vrefp less one follower Vgs at the trip point, about 0.5 V.
-.param input_cm = 0.5
+* The detector's averaged outputs sit near 0.42 to 0.46 V at the trip point.
+.param input_cm = 0.44
 
 * Power the bench
 vsup vdd 0 {vdd}
@@ -16,10 +16,10 @@ vinp srcp 0 pwl(0 {input_cm + input_diff/2 + overdrive/2} 20n {input_cm + input_
 vinn srcn 0 pwl(0 {input_cm - input_diff/2 - overdrive/2} 20n {input_cm - input_diff/2 - overdrive/2}
 + 21n {input_cm - input_diff/2 + overdrive/2} 50n {input_cm - input_diff/2 + overdrive/2}
 + 51n {input_cm - input_diff/2 - overdrive/2})
-rfiltp srcp inp 12.5k
-rfiltn srcn inn 12.5k
-cfiltp inp 0 200f
-cfiltn inn 0 200f
+rfiltp srcp inp 50k
+rfiltn srcn inn 50k
+cfiltp inp 0 50f
+cfiltn inn 0 50f
 
 * Strobe through a kit inverter, rising at 10, 40 and 70 ns
 vstrobe strobe 0 pulse({vdd} 0 10n 50p 50p 10n 30n)

@@ -9,6 +9,7 @@ Detector trip amplitude under mismatch
 
 * Power the bench
 vsup vdd 0 {vdd}
+ven en 0 {vdd}
 
 * Drive the tank nodes
 * Each side sees half of the loaded 230 ohm differential Rp as its source impedance.
@@ -24,7 +25,7 @@ xiref vbd ref_iref
 xdiode vbd vbd 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
 
 * Detect and compare
-xdet outp outn vrefn vrefp vbd vpk vrep vdd 0 detector
+xdet outp outn vrefn vrefp vbd en vpk vrep vdd 0 detector
 xcmp vpk vrep clk q qb vdd 0 comparator
 
 * Strobe through a kit inverter

@@ -2,6 +2,8 @@ Detector trip amplitude
 .include $ROOT/benches/fixtures/refs.sp
 
 .param amp_v = 0.8
+.param harmonic_v = 0
+.param harmonic_deg = 0
 
 * The tank common mode is vdd less the PMOS pair's source-gate voltage at the calibrated current,
 * about 0.6 V at tt. The coupling capacitors block it, so vdd - 0.6 V stands in at every corner.
@@ -9,11 +11,19 @@ Detector trip amplitude
 
 * Power the bench
 vsup vdd 0 {vdd}
+ven en 0 {vdd}
 
 * Drive the tank nodes
+vtankp tonep 0 sin({tank_cm} {amp_v/2} 2.44g 0 0 0)
+vtankn tonen 0 sin({tank_cm} {amp_v/2} 2.44g 0 0 180)
+
+* Add the common-mode second harmonic
+* The tone peaks on outp a quarter period in, so a phase of harmonic_deg - 90 degrees makes
+* the harmonic cos(2 wt + harmonic_deg) with wt counted from that peak.
+vharmonicp tankp tonep sin(0 {harmonic_v} 4.88g 0 0 {harmonic_deg - 90})
+vharmonicn tankn tonen sin(0 {harmonic_v} 4.88g 0 0 {harmonic_deg - 90})
+
 * Each side sees half of the loaded 230 ohm differential Rp as its source impedance.
-vtankp tankp 0 sin({tank_cm} {amp_v/2} 2.44g 0 0 0)
-vtankn tankn 0 sin({tank_cm} {amp_v/2} 2.44g 0 0 180)
 rtankp tankp outp 115
 rtankn tankn outn 115
 
@@ -24,7 +34,7 @@ xiref vbd ref_iref
 xdiode vbd vbd 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
 
 * Detect and compare
-xdet outp outn vrefn vrefp vbd vpk vrep vdd 0 detector
+xdet outp outn vrefn vrefp vbd en vpk vrep vdd 0 detector
 xcmp vpk vrep clk q qb vdd 0 comparator
 
 * Strobe through a kit inverter
@@ -38,36 +48,74 @@ xloadq q_load q vdd 0 sg13g2_inv_1
 xloadqb qb_load qb vdd 0 sg13g2_inv_1
 
 .control
-let lo = 0.5
-let hi = 1.1
-let trial = 1
+let trip_v = 0
+let trip_0 = 0
+let trip_180 = 0
+let case = 0
 
-* Bisect the amplitude
-while trial <= 8
-  let amp = (lo + hi) / 2
-  alterparam amp_v = $&amp
-  reset
-  tran 5p 78n 0 20p
-  meas tran qlevel find v(q) at=78n
-  meas tran qblevel find v(qb) at=78n
-  let difference = v(vpk) - v(vrep)
-  meas tran margin find difference at=70n
-  set run = $curplot
-  if qlevel > qblevel
-    echo trial $&trial amplitude $&amp V above, vpk - vrep $&margin V
-    setplot const
-    let hi = amp
+* Bisect the pure tone over 0.5 to 1.1 V, then the tone with 40 mV of harmonic at 0 and
+* 180 degrees over 60 mV either side of the pure tone's trip
+while case < 3
+  if case eq 0
+    echo pure tone
+    let lo = 0.5
+    let hi = 1.1
+    let trials = 9
   else
-    echo trial $&trial amplitude $&amp V below, vpk - vrep $&margin V
-    setplot const
-    let lo = amp
+    let lo = trip_v - 0.06
+    let hi = trip_v + 0.06
+    let trials = 7
+    let phase = 180 * (case - 1)
+    echo common-mode second harmonic, 40 mV at $&phase degrees
+    alterparam harmonic_v = 0.04
+    alterparam harmonic_deg = $&phase
   end
-  destroy $run
-  let trial = trial + 1
+  let trial = 1
+  while trial <= trials
+    let amp = (lo + hi) / 2
+    alterparam amp_v = $&amp
+    reset
+    tran 5p 78n 0 20p
+    meas tran qlevel find v(q) at=78n
+    meas tran qblevel find v(qb) at=78n
+    let difference = v(vpk) - v(vrep)
+    meas tran margin find difference at=70n
+    set run = $curplot
+    if qlevel > qblevel
+      echo trial $&trial amplitude $&amp V above, vpk - vrep $&margin V
+      setplot const
+      let hi = amp
+    else
+      echo trial $&trial amplitude $&amp V below, vpk - vrep $&margin V
+      setplot const
+      let lo = amp
+    end
+    destroy $run
+    let trial = trial + 1
+  end
+  if case eq 0
+    let trip_v = (lo + hi) / 2
+  end
+  if case eq 1
+    let trip_0 = (lo + hi) / 2
+  end
+  if case eq 2
+    let trip_180 = (lo + hi) / 2
+  end
+  let case = case + 1
 end
 
-let trip_v = (lo + hi) / 2
+* Report the trip and the larger harmonic shift
+let shift_0 = abs(trip_0 - trip_v)
+let shift_180 = abs(trip_180 - trip_v)
+if shift_0 > shift_180
+  let cm_shift_mv = 1e3 * shift_0
+else
+  let cm_shift_mv = 1e3 * shift_180
+end
+echo trip with the harmonic at 0 degrees $&trip_0 V, at 180 degrees $&trip_180 V
 print trip_v
+print cm_shift_mv
 .endc
 
 .end

@@ -5,15 +5,17 @@ bauvco seed noise bench
 .include $ROOT/ip/vco_core.sp
 .include $ROOT/ip/bauvco.sp
 
-* macro at rest, every code pin low
+* macro enabled at rest, every code pin low
 vsupply vdd 0 {vdd}
 vtune_src vtune 0 0.6
 xcoil outp outn coil
 xiref iref ref_iref
 xvrefn vrefn ref_vref level={vrefn_v}
 xvrefp vrefp ref_vref level={vrefp_v}
-xdut outp outn vtune iref vrefn vrefp 0 0 0 0 0 0 comp lo_p lo_n div2_out vdd 0 bauvco
+xdut outp outn vtune iref vrefn vrefp vdd 0 0 0 0 0 0 comp lo_p lo_n div2_out vdd 0 bauvco
 cload div2_out 0 10f
+cloadp lo_p 0 50f
+cloadn lo_n 0 50f
 
 * probe across the tank, and the density that the seed injects
 iprobe outp outn dc 0 ac 1
@@ -26,8 +28,9 @@ bseed seed_level 0 v = sqrt(4 * 1.380649e-23 * (temper + 273.15) / {seed_rp}) * 
 .control
 * Set the kit's varactor well diode to TLEVC = 1
 * Its default temperature law drives the junction potential negative above about 52 C.
+* The core is simulated on its extraction, where the varactors are named xvaractor_xv1 to 9.
 foreach index 1 2 3 4 5 6 7 8 9
-  altermod xdut.xcore.xvaractor.xv$index:dsubw tlevc = 1
+  altermod xdut.xcore.xvaractor_xv$index:dsubw tlevc = 1
 end
 
 op

@@ -5,15 +5,16 @@ bauvco top bench
 .include $ROOT/ip/vco_core.sp
 .include $ROOT/ip/bauvco.sp
 
-* step the supply toward the middle of its range
+* step the supply toward the middle of its range, then move it to the far end
 .param supply_step = {vdd > 1.25 ? -0.05 : 0.05}
+.param supply_far = {vdd > 1.25 ? 1.08 : 1.32}
 
 * supply and tuning with their source impedances
 * The run starts from a powered-down macro, because at ss_cold no operating
 * point of the whole circuit converges. The supply rises in the first nanosecond.
-vsupply vdd_gen 0 pwl(0 0 1n {vdd} 690n {vdd} 691n {vdd + supply_step})
+vsupply vdd_gen 0 pwl(0 0 1n {vdd} 805n {vdd} 806n {vdd + supply_step} 850n {vdd + supply_step} 860n {supply_far})
 rsupply vdd_gen vdd 0.2
-vtune_src vtune_gen 0 pwl(0 0.6 520n 0.6 525n 0.1 580n 0.1 585n 1.1 640n 1.1 645n 0.6)
+vtune_src vtune_gen 0 pwl(0 0.6 600n 0.6 605n 0.1 650n 0.1 655n 0.35 700n 0.35 705n 0.85 750n 0.85 755n 1.1 800n 1.1 805n 0.6)
 rtune vtune_gen vtune 1k
 
 * coil and references
@@ -22,7 +23,7 @@ xiref iref ref_iref
 xvrefn vrefn ref_vref level={vrefn_v}
 xvrefp vrefp ref_vref level={vrefp_v}
 xclk clk ref_clk high={vdd}
-xen en ref_en high={vdd}
+xen en ref_en high={vdd} rise=20n
 
 * search logic in Icarus
 abridge_in [clk en comp] [dclk den dcomp] to_logic
@@ -43,9 +44,11 @@ xdrvs strobe nstrobe vdd 0 sg13g2_inv_1
 * monitor the search outputs for the measurement
 abridge_mon [dc4 dc3 dc2 dc1 dc0 ddone drailed] [code4 code3 code2 code1 code0 done railed] to_analog
 
-* macro and the divider's next stage
-xdut outp outn vtune iref vrefn vrefp b4 b3 b2 b1 b0 strobe comp lo_p lo_n div2_out vdd 0 bauvco
+* macro, the divider's next stage and the stated LO pin loads
+xdut outp outn vtune iref vrefn vrefp en b4 b3 b2 b1 b0 strobe comp lo_p lo_n div2_out vdd 0 bauvco
 cload div2_out 0 10f
+cloadp lo_p 0 50f
+cloadn lo_n 0 50f
 
 * inject the tank's thermal noise as a seed
 * The seed runs from rest until well after the first trial code reaches the tail.
@@ -59,12 +62,13 @@ xseed outp outn noise_seed
 .control
 * Set the kit's varactor well diode to TLEVC = 1
 * Its default temperature law drives the junction potential negative above about 52 C.
+* The core is simulated on its extraction, where the varactors are named xvaractor_xv1 to 9.
 foreach index 1 2 3 4 5 6 7 8 9
-  altermod xdut.xcore.xvaractor.xv$index:dsubw tlevc = 1
+  altermod xdut.xcore.xvaractor_xv$index:dsubw tlevc = 1
 end
 
-save outp outn div2_out vtune_gen vdd_gen vdd en done railed code4 code3 code2 code1 code0 xseed.gate vsupply#branch
-tran 2p 740.0013n 0 5p uic
-write top.raw outp outn div2_out vtune_gen vdd_gen vdd en done railed code4 code3 code2 code1 code0 xseed.gate vsupply#branch
+save outp outn div2_out vtune_gen vdd_gen vdd en strobe done railed code4 code3 code2 code1 code0 xseed.gate vsupply#branch
+tran 2p 905.0013n 0 5p uic
+write top.raw outp outn div2_out vtune_gen vdd_gen vdd en strobe done railed code4 code3 code2 code1 code0 xseed.gate vsupply#branch
 .endc
 .end

@@ -11,8 +11,9 @@ xclk clkb clk vdd vss sg13g2_inv_1
 xtail tail clkb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 
 * Compare the inputs
-* The inputs sit near 0.42 V at ss_cold, which only a PMOS pair can take from a 1.08 V supply.
-* L = 0.5 um gives the most current at low Vsg in the kit, and 8 um2 keeps the offset sigma near 1 mV.
+* The inputs sit near 0.46 V at ss_cold, which only a PMOS pair can take from a 1.08 V supply.
+* L = 0.5 um is for matching area: 8 um2 keeps the offset sigma near 1 mV. It costs current,
+* about 2.1 to 2.7 times less than L = 0.13 um at |Vgs| of 0.45 to 0.55 V at tt.
 xinp drainp inp tail vdd sg13_lv_pmos w=16u l=0.5u ng=2
 xinn drainn inn tail vdd sg13_lv_pmos w=16u l=0.5u ng=2
 

@@ -1,62 +1,125 @@
-* Tank peak detector
+* Tank amplitude detector
 
-.subckt detector outp outn vrefn vrefp vbd vpk vrep vdd vss
+.subckt detector outp outn vrefn vrefp vbd en vpk vrep vdd vss
 
 * Couple the tank into the follower gates
-* The bottom plates face the tank, so their parasitic adds to the tank and not to the gate divider.
-* 180 fF over about 20 fF at the gate gives k = 0.91 and 19 fF on each tank node.
-xcp gatep outp cap_cmim w=11u l=11u
-xcn gaten outn cap_cmim w=11u l=11u
+* The bottom plates face the tank, so their parasitic loads the tank and not the gates.
+* 486 fF over about 18 fF of gate gives k = 0.965 and about 20 fF on outp, and the
+* large ratio keeps the cap corner's pull on k near 0.3%.
+xcpeak gpeak outp cap_cmim w=18u l=18u
+* The trough side is smaller on purpose (254 fF, k = 0.93). The peak follower's hold follows
+* only about 0.75 of its gate swing, mostly through body effect, against 0.79 for the trough
+* follower, and equal products of k and that gain make a common-mode second harmonic move
+* both holds alike.
+xctrough gtrough outn cap_cmim w=13u l=13u
 
-* Bias the gates from the references
-* 15 kohm with the gate node settles a tank common-mode step in about 3 ns.
-xrgp vrefn gatep vss rhigh w=0.5u l=5u b=0
-xrgn vrefn gaten vss rhigh w=0.5u l=5u b=0
-xrgr vrefp gater vss rhigh w=0.5u l=5u b=0
+* Bias the gates
+* 30 kohm loads the tank with about 30 uS, and a tank common-mode step decays with a
+* 15 ns time constant.
+xbiaspeak vrefn gpeak vss rhigh w=0.5u l=10u b=0
+xbiasreplica vrefp greplica vss rhigh w=0.5u l=10u b=0
+* Divide vrefn by 0.78 for the trough gate, with the same 30 kohm seen from the gate.
+* The divider draws about 2.4 uA from vrefn, which drops 5 mV in the reference's source.
+xdividetop vrefn gtrough vss rhigh w=0.5u l=12.82u b=0
+xdividebottom gtrough vss vss rhigh w=0.5u l=45.45u b=0
 
-* Follow the peaks and the reference
-* Every MOS leaves as/ad/ps/pd at 0, so the kit wrapper computes the junction areas and perimeters.
-* L = 0.5 um keeps the quasi-static model valid at 2.4 GHz, and 4 um2 gives 2 mV sigma of Vt.
-* W = 8 um keeps 12.5 uA in weak inversion, where the pulsed-current Vgs excess is smallest.
-xfp vdd gatep hold vss sg13_lv_nmos w=8u l=0.5u ng=1
-xfn vdd gaten hold vss sg13_lv_nmos w=8u l=0.5u ng=1
-xfr vdd gater replica vss sg13_lv_nmos w=8u l=0.5u ng=1
+* Follow the peak of outp
+* L = 0.5 um keeps the reverse short-channel effect's low threshold, which leaves the sink
+* headroom, and 4 um2 gives 1.6 mV sigma of Vgs. At its 5.5 uA mean (0.7 uA/um) it sits in
+* moderate inversion, gm/ID about 25 against the weak-inversion plateau of 28, and its
+* pulses at the peak reach about 33 uA, six times the mean.
+xfollowpeak vdd gpeak hpeak vss sg13_lv_nmos w=8u l=0.5u ng=1
 
-* Hold both sources
-* 0.5 pF slews down at 25 mV/ns and droops 5 mV a half period. The replica gets the same capacitor.
-xchp hold vss cap_cmim w=18u l=18u
-xchr replica vss cap_cmim w=18u l=18u
+* Follow the trough of outn
+* The n-well is tied to the source, so the hold sees no body effect. L = 0.13 um keeps the
+* pulsed PMOS quasi-static at 2.44 GHz, 16 um gives about the peak follower's gate load,
+* and 2.1 um2 gives 1.6 mV sigma of Vsg. The drain switch opens the path with en low.
+xfollowtrough troughdrain gtrough htrough htrough sg13_lv_pmos w=16u l=0.13u ng=2
+xtroughoff troughdrain en vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 
-* Sink the peak current
-* Four L = 0.5 um devices in series match the bias diode's length, give 8 um2 and halve its 25 uA.
-xsp1 hold vbd sinkp1 vss sg13_lv_nmos w=4u l=0.5u ng=1
-xsp2 sinkp1 vbd sinkp2 vss sg13_lv_nmos w=4u l=0.5u ng=1
-xsp3 sinkp2 vbd sinkp3 vss sg13_lv_nmos w=4u l=0.5u ng=1
-xsp4 sinkp3 vbd vss vss sg13_lv_nmos w=4u l=0.5u ng=1
+* Replicate the peak follower at DC
+* Five follower-sized segments in series run at five times the follower's current density.
+* Their Vgs then rises with temperature as fast as the follower's pulsed excess over its DC
+* Vgs, which holds the trip within 2 mV from -40 to 85 C at tt. The segments keep L, so the
+* threshold tracks the follower's over process.
+xreplicapeak0 replicapeak1 greplica rpeak vss sg13_lv_nmos w=8u l=0.5u ng=1
+xreplicapeak1 replicapeak2 greplica replicapeak1 vss sg13_lv_nmos w=8u l=0.5u ng=1
+xreplicapeak2 replicapeak3 greplica replicapeak2 vss sg13_lv_nmos w=8u l=0.5u ng=1
+xreplicapeak3 replicapeak4 greplica replicapeak3 vss sg13_lv_nmos w=8u l=0.5u ng=1
+xreplicapeak4 vdd greplica replicapeak4 vss sg13_lv_nmos w=8u l=0.5u ng=1
 
-* Sink the replica current
-xsr1 replica vbd sinkr1 vss sg13_lv_nmos w=4u l=0.5u ng=1
-xsr2 sinkr1 vbd sinkr2 vss sg13_lv_nmos w=4u l=0.5u ng=1
-xsr3 sinkr2 vbd sinkr3 vss sg13_lv_nmos w=4u l=0.5u ng=1
-xsr4 sinkr3 vbd vss vss sg13_lv_nmos w=4u l=0.5u ng=1
+* Replicate the trough follower at DC
+* Four segments in series give four times the trough follower's density, for the same reason.
+* The gate sits on vss, so rtrough is one Vsg above it and near rpeak.
+xreplicatrough0 replicatrough1 vss rtrough rtrough sg13_lv_pmos w=16u l=0.13u ng=2
+xreplicatrough1 replicatrough2 vss replicatrough1 rtrough sg13_lv_pmos w=16u l=0.13u ng=2
+xreplicatrough2 replicatrough3 vss replicatrough2 rtrough sg13_lv_pmos w=16u l=0.13u ng=2
+xreplicatrough3 replicatroughdrain vss replicatrough3 rtrough sg13_lv_pmos w=16u l=0.13u ng=2
+xreplicatroughoff replicatroughdrain en vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 
-* Filter both outputs
-* 13 kohm into 200 fF and the comparator gate gives about 4 ns at tt and 6 ns at ss_cold.
-xrfp hold vpk vss rhigh w=0.5u l=4.3u b=0
-xrfr replica vrep vss rhigh w=0.5u l=4.3u b=0
-xcfp vpk vss cap_cmim w=11.5u l=11.5u
-xcfr vrep vss cap_cmim w=11.5u l=11.5u
+* Sink the peak follower's current
+* Four units of the bias diode's 2/0.5 um in series mirror about 5.5 uA from its 25 uA.
+* The switch sits on top, so the mirror's sources stay on vss and en low opens the path.
+xsinkpeakoff hpeak en sinkpeak0 vss sg13_lv_nmos w=1u l=0.13u ng=1
+xsinkpeak0 sinkpeak0 vbd sinkpeak1 vss sg13_lv_nmos w=2u l=0.5u ng=1
+xsinkpeak1 sinkpeak1 vbd sinkpeak2 vss sg13_lv_nmos w=2u l=0.5u ng=1
+xsinkpeak2 sinkpeak2 vbd sinkpeak3 vss sg13_lv_nmos w=2u l=0.5u ng=1
+xsinkpeak3 sinkpeak3 vbd vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+
+* Sink the peak replica's current
+xsinkreplicaoff rpeak en sinkreplica0 vss sg13_lv_nmos w=1u l=0.13u ng=1
+xsinkreplica0 sinkreplica0 vbd sinkreplica1 vss sg13_lv_nmos w=2u l=0.5u ng=1
+xsinkreplica1 sinkreplica1 vbd sinkreplica2 vss sg13_lv_nmos w=2u l=0.5u ng=1
+xsinkreplica2 sinkreplica2 vbd sinkreplica3 vss sg13_lv_nmos w=2u l=0.5u ng=1
+xsinkreplica3 sinkreplica3 vbd vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+
+* Bias the PMOS sources
+* A third sink feeds a 4/1 um diode. The sources copy it 1:1 into htrough and rtrough and
+* keep 0.5 V of headroom at ss_cold. With en low the gate line is pulled to vdd.
+xsinkbiasoff pbias en sinkbias0 vss sg13_lv_nmos w=1u l=0.13u ng=1
+xsinkbias0 sinkbias0 vbd sinkbias1 vss sg13_lv_nmos w=2u l=0.5u ng=1
+xsinkbias1 sinkbias1 vbd sinkbias2 vss sg13_lv_nmos w=2u l=0.5u ng=1
+xsinkbias2 sinkbias2 vbd sinkbias3 vss sg13_lv_nmos w=2u l=0.5u ng=1
+xsinkbias3 sinkbias3 vbd vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+xbiasdiode pbias pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+xbiasoff pbias en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+
+* Source the trough follower's and replica's current
+xsourcetrough htrough pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+xsourcereplica rtrough pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+
+* Hold the peak and the trough
+* 486 fF slews at 11 mV/ns on 5.5 uA and ripples 5 mV a cycle. A smaller hold ripples more,
+* and the ripple's share of the hold level follows the cap corner into the trip.
+xholdpeak hpeak vss cap_cmim w=18u l=18u
+xholdtrough htrough vss cap_cmim w=18u l=18u
+
+* Average into the comparator inputs
+* vpk = (hpeak + rtrough) / 2 and vrep = (rpeak + htrough) / 2, so a common-mode term
+* that moves both holds alike cancels. Each 0.5 x 34 um rhigh is about 100 kohm with
+* 1.2% sigma, and the pairs sit within 40 mV of each other at tt.
+xaveragepeak hpeak vpk vss rhigh w=0.5u l=34u b=0
+xaveragereplicatrough rtrough vpk vss rhigh w=0.5u l=34u b=0
+xaveragereplicapeak rpeak vrep vss rhigh w=0.5u l=34u b=0
+xaveragetrough htrough vrep vss rhigh w=0.5u l=34u b=0
+
+* Filter both inputs
+* 50 fF with the comparator's input settles within 0.2 mV by the strobe at ss_cold, where
+* 0.12 pF would leave 1 to 2.5 mV.
+xfilterpeak vpk vss cap_cmim w=5.8u l=5.8u
+xfilterreplica vrep vss cap_cmim w=5.8u l=5.8u
 
 * Add estimated wire loads
-xwop outp vss cparasitic c=3f
-xwon outn vss cparasitic c=3f
-xwgp gatep vss cparasitic c=2f
-xwgn gaten vss cparasitic c=2f
-xwgr gater vss cparasitic c=2f
-xwrn vrefn vss cparasitic c=10f
-xwrp vrefp vss cparasitic c=10f
-xwbd vbd vss cparasitic c=20f
-xwpk vpk vss cparasitic c=5f
-xwrep vrep vss cparasitic c=5f
+xwireoutp outp vss cparasitic c=3f
+xwireoutn outn vss cparasitic c=3f
+xwiregpeak gpeak vss cparasitic c=2f
+xwiregtrough gtrough vss cparasitic c=2f
+xwiregreplica greplica vss cparasitic c=2f
+xwirevrefn vrefn vss cparasitic c=10f
+xwirevrefp vrefp vss cparasitic c=10f
+xwirevbd vbd vss cparasitic c=20f
+xwireen en vss cparasitic c=5f
+xwirevpk vpk vss cparasitic c=5f
+xwirevrep vrep vss cparasitic c=5f
 
 .ends detector
