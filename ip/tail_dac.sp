@@ -19,24 +19,36 @@ xdecouple vbd vss cap_cmim w=20u l=20u
 * units' drain overlap, and at 400 uA the kick settles in about 4 ns, where
 * 200 uA took 10 ns (tail_dac at ss_cold).
 xsink1 feed vbd sinkoff vss sg13_lv_nmos w=2u l=0.5u ng=1
-xsink2 feed vbd sinkoff vss sg13_lv_nmos w=2u l=0.5u ng=1
-xsink3 feed vbd sinkoff vss sg13_lv_nmos w=2u l=0.5u ng=1
-xsink4 feed vbd sinkoff vss sg13_lv_nmos w=2u l=0.5u ng=1
-xsink5 feed vbd sinkoff vss sg13_lv_nmos w=2u l=0.5u ng=1
-xsink6 feed vbd sinkoff vss sg13_lv_nmos w=2u l=0.5u ng=1
-xsink7 feed vbd sinkoff vss sg13_lv_nmos w=2u l=0.5u ng=1
-xsink8 feed vbd sinkoff vss sg13_lv_nmos w=2u l=0.5u ng=1
-xsink9 feed vbd sinkoff vss sg13_lv_nmos w=2u l=0.5u ng=1
-xsink10 feed vbd sinkoff vss sg13_lv_nmos w=2u l=0.5u ng=1
-xsink11 feed vbd sinkoff vss sg13_lv_nmos w=2u l=0.5u ng=1
-xsink12 feed vbd sinkoff vss sg13_lv_nmos w=2u l=0.5u ng=1
-xsink13 feed vbd sinkoff vss sg13_lv_nmos w=2u l=0.5u ng=1
-xsink14 feed vbd sinkoff vss sg13_lv_nmos w=2u l=0.5u ng=1
-xsink15 feed vbd sinkoff vss sg13_lv_nmos w=2u l=0.5u ng=1
-xsink16 feed vbd sinkoff vss sg13_lv_nmos w=2u l=0.5u ng=1
+xsink2 sinkdrain vbd sinkoff vss sg13_lv_nmos w=2u l=0.5u ng=1
+xsink3 sinkdrain vbd sinkoff vss sg13_lv_nmos w=2u l=0.5u ng=1
+xsink4 sinkdrain vbd sinkoff vss sg13_lv_nmos w=2u l=0.5u ng=1
+xsink5 sinkdrain vbd sinkoff vss sg13_lv_nmos w=2u l=0.5u ng=1
+xsink6 sinkdrain vbd sinkoff vss sg13_lv_nmos w=2u l=0.5u ng=1
+xsink7 sinkdrain vbd sinkoff vss sg13_lv_nmos w=2u l=0.5u ng=1
+xsink8 sinkdrain vbd sinkoff vss sg13_lv_nmos w=2u l=0.5u ng=1
+xsink9 sinkdrain vbd sinkoff vss sg13_lv_nmos w=2u l=0.5u ng=1
+xsink10 sinkdrain vbd sinkoff vss sg13_lv_nmos w=2u l=0.5u ng=1
+xsink11 sinkdrain vbd sinkoff vss sg13_lv_nmos w=2u l=0.5u ng=1
+xsink12 sinkdrain vbd sinkoff vss sg13_lv_nmos w=2u l=0.5u ng=1
+xsink13 sinkdrain vbd sinkoff vss sg13_lv_nmos w=2u l=0.5u ng=1
+xsink14 sinkdrain vbd sinkoff vss sg13_lv_nmos w=2u l=0.5u ng=1
+xsink15 sinkdrain vbd sinkoff vss sg13_lv_nmos w=2u l=0.5u ng=1
+xsink16 sinkdrain vbd sinkoff vss sg13_lv_nmos w=2u l=0.5u ng=1
 xsinken sinkoff en vss vss sg13_lv_nmos w=16u l=0.13u ng=4
-xpdiode feed feed vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16
-xpsource vbt feed vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16
+
+* Cascode the feed
+* Uncascoded, the copies' drains followed vdd and the full-scale current rose
+* 13% from 1.08 to 1.32 V at ss_hot. The cascode's gate comes from its own
+* 25 uA branch, about 0.75 to 0.9 V, and holds the copies' drains at 0.23 to 0.40 V,
+* so the rise is 5 to 9%. xsink1 stays uncascoded to start the loop at en.
+xcascode feed vcas sinkdrain vss sg13_lv_nmos w=40u l=0.5u ng=8
+xpcas vcas feed vdd vdd sg13_lv_pmos w=10u l=1u ng=1
+xdcas vcas vcas vss vss sg13_lv_nmos w=0.8u l=2u ng=1
+
+* Mirror the feed into the bias diode, 1:1
+* L = 1 um halves the mirror's own supply sensitivity against 0.5 um.
+xpdiode feed feed vdd vdd sg13_lv_pmos w=160u l=1u ng=16
+xpsource vbt feed vdd vdd sg13_lv_pmos w=160u l=1u ng=16
 xpoff feed en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * Unit bias diode

@@ -34,7 +34,8 @@ DRIVER_X = 40.0
 # Reference copies: 8 sinks, the reference diode, 8 sinks, dummies at the ends (fingers, role)
 SINK_ROW = [(1, "dummy"), (8, "sink"), (1, "diode"), (8, "sink"), (1, "dummy")]
 SINK_FINGER, SINK_LENGTH = 2.0, 0.5
-MIRROR_FINGER, MIRROR_LENGTH, MIRROR_FINGERS = 5.0, 0.5, 16
+MIRROR_FINGER, MIRROR_LENGTH, MIRROR_FINGERS = 10.0, 1.0, 16
+CASCODE_FINGER, CASCODE_LENGTH, CASCODE_FINGERS = 5.0, 0.5, 8
 
 
 class Dac:
@@ -332,44 +333,45 @@ class Dac:
         self.cuts(VIA2, en_x - 0.095, low + 0.155, en_x + 0.095, high - 0.155)
         self.risers["en"] = (en_x, None)
 
-    # Reference copies, mirror, filter and decoupling
+    # Reference copies, cascode, mirror, filter and decoupling
 
     def bias(self):
         sheet, kit = self.sheet, self.kit
         left = self.switch_right + 12.0
+        bottom = self.array_top + 0.45
         en_x = self.bias_en_x
         en_track = self.gate_tracks["en"]
 
-        # Place the sinks' enable switch over its own tie
-        sink_enable = sheet.mos(kit, "nmos", 4.0, 0.13, 4, left, self.array_top + 2.5)
-        sheet.tie(left - 1.0, sink_enable.y - 0.95, sink_enable.right + 1.0, sink_enable.y - 0.45)
-        for index in (0, 2, 4):
-            centre = sink_enable.strip(index)
-            self.box(METAL1, centre - 0.13, sink_enable.y - 0.5, centre + 0.13, sink_enable.top)
-        off_track = (sink_enable.y + 1.45, sink_enable.top - 0.45)
-        self.box(METAL2, sink_enable.x, off_track[0], sink_enable.right, off_track[1])
-        for index in (1, 3):
-            sheet.strip_via(sink_enable, index, off_track[0] + 0.05, off_track[1] - 0.05)
-        bar = sheet.gate_bar(sink_enable, "top")
-        en_low = (bar[1] + bar[3]) / 2 - 0.25
-        self.box(METAL2, en_x - 0.25, en_low, bar[2], en_low + 0.5)
-        self.cuts(VIA1, bar[0] + 0.1, bar[1] + 0.055, bar[2] - 0.1, bar[3] - 0.055)
+        # Place the cascode's bias diode and the cascode on the array's top tie
+        cascode_diode = sheet.mos(kit, "nmos", 0.8, 2.0, 1, left - 1.0, bottom)
+        cascode = sheet.mos(kit, "nmos", CASCODE_FINGER, CASCODE_LENGTH, CASCODE_FINGERS, cascode_diode.right + 1.0, bottom)
 
-        # Place the sinks and the reference diode in one row
-        bottom = sink_enable.top + 2.0
-        x = left
+        # Place the sinks and the reference diode in one row, then the sinks' enable switch
+        x = cascode.right + 1.0
         row = []
         for fingers, role in SINK_ROW:
             row.append((sheet.mos(kit, "nmos", SINK_FINGER, SINK_LENGTH, fingers, x, bottom), role))
             x += fingers * (SINK_LENGTH + 0.38) + 0.3 + GAP
         sink_right = x - GAP
-        sheet.tie(left - 1.0, bottom - 0.95, sink_right + 1.0, bottom - 0.45)
+        sink_enable = sheet.mos(kit, "nmos", 4.0, 0.13, 4, sink_right + 1.0, bottom)
+
+        # Levels over the row, bottom up
         off = (bottom + 0.2, bottom + 0.8)
-        feed = (bottom + 1.2, bottom + 1.8)
-        self.box(METAL2, left + 0.5, off[0], row[3][0].right, off[1])
-        self.box(METAL2, row[1][0].x, feed[0], row[3][0].right, feed[1])
+        drain = (bottom + 1.2, bottom + 1.8)
         vbd = (bottom + SINK_FINGER + 0.15, bottom + SINK_FINGER + 0.65)
         bridge = (vbd[1] + 0.45, vbd[1] + 0.95)
+        vcas = (cascode.top + 0.15, cascode.top + 0.65)
+        en_level = (vcas[1] + 0.7, vcas[1] + 1.2)
+        iref_level = (en_level[1] + 0.5, en_level[1] + 1.0)
+
+        # Wire the sinks, sources to the off track and drains to the drain track
+        # Both groups end on drain strips. The first is xsink1's drain, which lands on a feed
+        # stub where the off track stops short, so the drain track passes over it to the cascode.
+        first_sink = row[1][0]
+        feed_x = first_sink.strip(0)
+        self.box(METAL2, feed_x - 0.3, off[0], feed_x + 0.3, off[1])
+        self.box(METAL2, first_sink.strip(1) - 0.25, off[0], sink_enable.right, off[1])
+        self.box(METAL2, cascode.x, drain[0], row[3][0].right, drain[1])
         for mos, role in row:
             bar = sheet.gate_bar(mos, "top")
             if role == "dummy":
@@ -385,51 +387,85 @@ class Dac:
                 diode_bar = bar
             else:
                 for index in range(mos.fingers + 1):
-                    if index % 2 == 0:
-                        sheet.strip_via(mos, index, off[0] + 0.05, off[1] - 0.05)
-                    else:
-                        sheet.strip_via(mos, index, feed[0] + 0.05, feed[1] - 0.05)
+                    track = off if index % 2 == 1 or mos is first_sink and index == 0 else drain
+                    sheet.strip_via(mos, index, track[0] + 0.05, track[1] - 0.05)
                 self.box(METAL2, mos.x, vbd[0], mos.right, vbd[1])
                 self.cuts(VIA1, bar[0] + 0.1, bar[1] + 0.055, bar[2] - 0.1, bar[3] - 0.055)
                 end = mos.x if mos.x < row[2][0].x else mos.right - 0.5
                 self.box(METAL2, end, vbd[0], end + 0.5, bridge[1])
 
-        # Join the sinks' sources to the enable switch's drains
-        jog = (left + 0.5, left + 1.3)
-        self.box(METAL3, jog[0], off_track[0], jog[1], off[1])
-        self.cuts(VIA2, jog[0] + 0.05, off_track[0] + 0.05, jog[1] - 0.05, off_track[1] - 0.05)
-        self.cuts(VIA2, jog[0] + 0.05, off[0] + 0.05, jog[1] - 0.05, off[1] - 0.05)
+        # Wire the enable switch, sources to the tie and drains to the off track
+        for index in range(sink_enable.fingers + 1):
+            if index % 2 == 0:
+                centre = sink_enable.strip(index)
+                self.box(METAL1, centre - 0.13, sink_enable.y - 0.5, centre + 0.13, sink_enable.top)
+            else:
+                sheet.strip_via(sink_enable, index, off[0] + 0.05, off[1] - 0.05)
+        enable_bar = sheet.gate_bar(sink_enable, "top")
+        self.box(METAL2, enable_bar[0], enable_bar[1] - 0.1, enable_bar[2], en_level[1])
+        self.cuts(VIA1, enable_bar[0] + 0.1, enable_bar[1] + 0.055, enable_bar[2] - 0.1, enable_bar[3] - 0.055)
 
-        # Place the mirror and its enable pull-up in a tied n-well
-        mirror_bottom = bridge[1] + 3.3
-        pitch = MIRROR_LENGTH + 0.38
-        width = MIRROR_FINGERS * pitch + 0.3
-        diode = sheet.mos(kit, "pmos", MIRROR_FINGER, MIRROR_LENGTH, MIRROR_FINGERS, left, mirror_bottom)
-        source = sheet.mos(kit, "pmos", MIRROR_FINGER, MIRROR_LENGTH, MIRROR_FINGERS, left + width + 1.0, mirror_bottom)
+        # Wire the cascode, sources to the drain track, drains to a feed plate and gate to the vcas line
+        plate = (drain[1] + 0.6, cascode.top - 0.4)
+        self.box(METAL2, cascode.x, plate[0], cascode.right, plate[1])
+        for index in range(CASCODE_FINGERS + 1):
+            track = drain if index % 2 == 0 else plate
+            sheet.strip_via(cascode, index, track[0] + 0.05, track[1] - 0.05)
+        bar = sheet.gate_bar(cascode, "top")
+        self.cuts(VIA1, bar[0] + 0.1, bar[1] + 0.055, bar[2] - 0.1, bar[3] - 0.055)
+
+        # Connect the cascode's bias diode and run the vcas line to the cascode's gate
+        bar = sheet.gate_bar(cascode_diode, "top")
+        centre = cascode_diode.strip(0)
+        self.box(METAL1, centre - 0.13, cascode_diode.y - 0.5, centre + 0.13, cascode_diode.top)
+        centre = cascode_diode.strip(1)
+        self.box(METAL1, centre - 0.13, cascode_diode.y, centre + 0.13, bar[3])
+        self.box(METAL1, bar[0], bar[1], centre + 0.13, bar[3])
+        vcas_x = (bar[0] + bar[2]) / 2
+        self.stack(METAL1, METAL2, vcas_x, (bar[1] + bar[3]) / 2)
+        self.box(METAL2, vcas_x - 0.145, (bar[1] + bar[3]) / 2, vcas_x + 0.145, vcas[1])
+        self.box(METAL2, vcas_x - 0.145, vcas[0], cascode.right, vcas[1])
+
+        # Place the mirror, the cascode's bias source and the enable pull-up in a tied n-well under the supply line
+        mirror_bottom = self.vdd_line[1] - 0.4 - 1.75 - MIRROR_FINGER
+        cascode_source = sheet.mos(kit, "pmos", 10.0, 1.0, 1, left, mirror_bottom)
+        diode = sheet.mos(kit, "pmos", MIRROR_FINGER, MIRROR_LENGTH, MIRROR_FINGERS, cascode_source.right + 1.0, mirror_bottom)
+        source = sheet.mos(kit, "pmos", MIRROR_FINGER, MIRROR_LENGTH, MIRROR_FINGERS, diode.right + 1.0, mirror_bottom)
         pull_up = sheet.mos(kit, "pmos", 1.0, 0.13, 1, source.right + 1.0, mirror_bottom)
         ring = (left - 1.6, mirror_bottom - 1.75, pull_up.right + 1.6, diode.top + 1.75)
         sheet.ring(*ring, 0.6)
         self.box(NWELL, ring[0] - 0.5, ring[1] - 0.5, ring[2] + 0.5, ring[3] + 0.5)
-        for mos in (diode, source, pull_up):
+        for mos in (cascode_source, diode, source, pull_up):
             for index in range(0, mos.fingers + 1, 2):
                 centre = mos.strip(index)
                 self.box(METAL1, centre - 0.13, mos.top - 0.1, centre + 0.13, ring[3] - 0.5)
         feed_bar = sheet.gate_bar(diode, "bottom")
         source_bar = sheet.gate_bar(source, "bottom")
-        self.box(METAL1, feed_bar[0], feed_bar[1], source_bar[2], feed_bar[3])
+        cascode_bar = sheet.gate_bar(cascode_source, "bottom")
+        self.box(METAL1, cascode_bar[0], feed_bar[1], source_bar[2], feed_bar[3])
         pull_bar = sheet.gate_bar(pull_up, "bottom")
 
-        # Wire the feed: the diode's drains and gates, the pull-up's drain and the sinks' drains
-        self.box(METAL2, diode.x, feed_bar[1] - 0.1, diode.right, diode.y + 1.5)
+        # Join the feed from the diode, the pull-up, xsink1 and the cascode
+        self.box(METAL2, diode.x, feed_bar[1] - 0.1, diode.right, diode.y + 4.5)
         for index in range(1, MIRROR_FINGERS, 2):
-            sheet.strip_via(diode, index, diode.y + 0.05, diode.y + 1.45)
+            sheet.strip_via(diode, index, diode.y + 0.05, diode.y + 4.45)
         self.cuts(VIA1, feed_bar[0] + 0.1, feed_bar[1] + 0.055, feed_bar[2] - 0.1, feed_bar[3] - 0.055)
         self.box(METAL2, diode.x, diode.y + 0.1, pull_up.right, diode.y + 0.9)
         sheet.strip_via(pull_up, 1, diode.y + 0.15, diode.y + 0.85)
-        riser = (left + 5.0, left + 5.8)
-        self.box(METAL3, riser[0], feed[0], riser[1], diode.y + 1.4)
-        self.cuts(VIA2, riser[0] + 0.05, feed[0] + 0.05, riser[1] - 0.05, feed[1] - 0.05)
-        self.cuts(VIA2, riser[0] + 0.05, diode.y + 0.15, riser[1] - 0.05, diode.y + 1.35)
+        for riser, low, high in (((feed_x - 0.3, feed_x + 0.3), off[0], off[1]),
+                                 ((cascode.x + 3.0, cascode.x + 3.8), plate[0], plate[1])):
+            self.box(METAL3, riser[0], low, riser[1], diode.y + 1.4)
+            self.cuts(VIA2, riser[0] + 0.05, low + 0.05, riser[1] - 0.05, high - 0.05)
+            self.cuts(VIA2, riser[0] + 0.05, diode.y + 0.15, riser[1] - 0.05, diode.y + 1.35)
+
+        # Take the bias source's drain down to the vcas line
+        centre = cascode_source.strip(1)
+        tap = (cascode_source.y + 2.0, cascode_source.top - 0.4)
+        self.box(METAL2, centre - 0.4, tap[0], centre + 0.4, tap[1])
+        sheet.strip_via(cascode_source, 1, tap[0] + 0.05, tap[1] - 0.05)
+        self.box(METAL3, centre - 0.4, vcas[0], centre + 0.4, tap[1])
+        self.cuts(VIA2, centre - 0.35, vcas[0] + 0.05, centre + 0.35, vcas[1] - 0.05)
+        self.cuts(VIA2, centre - 0.35, tap[0] + 0.05, centre + 0.35, tap[1] - 0.05)
 
         # Take the source's drains to the bias bus
         vbt = (source.y + 2.0, source.top - 0.4)
@@ -439,26 +475,23 @@ class Dac:
         self.box(METAL3, self.vbt_x[0], self.vbt_tracks[0][0], self.vbt_x[1], vbt[1])
         self.cuts(VIA2, self.vbt_x[0] + 0.05, vbt[0] + 0.05, self.vbt_x[1] - 0.05, vbt[1] - 0.05)
 
-        # Bring the enable down to the sink switch and the pull-up
-        self.box(METAL3, en_x - 0.25, en_low, en_x + 0.25, en_track[1])
+        # Bring the enable down to its own level, then to the sink switch and the pull-up
+        self.box(METAL3, en_x - 0.25, en_level[0], en_x + 0.25, en_track[1])
         self.cuts(VIA2, en_x - 0.095, en_track[0] + 0.155, en_x + 0.095, en_track[1] - 0.155)
-        self.cuts(VIA2, en_x - 0.095, en_low + 0.155, en_x + 0.095, en_low + 0.345)
+        self.cuts(VIA2, en_x - 0.095, en_level[0] + 0.155, en_x + 0.095, en_level[1] - 0.155)
         pull = (pull_bar[0] + pull_bar[2]) / 2
-        level = (bridge[1] + 0.6, bridge[1] + 1.1)
-        self.box(METAL2, en_x - 0.25, level[0], pull + 0.145, level[1])
-        self.cuts(VIA2, en_x - 0.095, level[0] + 0.155, en_x + 0.095, level[1] - 0.155)
-        self.box(METAL2, pull - 0.145, level[0], pull + 0.145, pull_bar[3] + 0.045)
+        self.box(METAL2, en_x - 0.25, en_level[0], pull + 0.145, en_level[1])
+        self.box(METAL2, pull - 0.145, en_level[0], pull + 0.145, pull_bar[3] + 0.045)
         self.box(VIA1, pull - 0.095, pull_bar[1] + 0.055, pull + 0.095, pull_bar[3] - 0.055)
 
         # Place the filter resistor between the reference and the bias line
-        resistor_x, resistor_y = sink_right + 3.0, bottom - 0.5
+        resistor_x, resistor_y = sink_enable.right + 2.5, bottom + 1.0
         sheet.place(kit.device("rppd", w="2u", l="1u"), resistor_x, resistor_y)
         head_low = (resistor_y - 0.43, resistor_y - 0.13)
         head_high = (resistor_y + 1.13, resistor_y + 1.43)
 
         # Route the reference from the diode up on Metal3, across and down to the resistor's lower head
         diode_x = (diode_bar[0] + diode_bar[2]) / 2 - 0.1
-        iref_level = (level[1] + 0.5, level[1] + 1.0)
         self.stack(METAL1, METAL3, diode_x, (diode_bar[1] + diode_bar[3]) / 2)
         self.box(METAL3, diode_x - 0.145, diode_bar[1], diode_x + 0.145, iref_level[1])
         head_x = resistor_x + 0.5
@@ -474,21 +507,21 @@ class Dac:
         head_x = resistor_x + 1.5
         self.stack(METAL1, METAL2, head_x, sum(head_high) / 2)
         self.box(METAL2, head_x - 0.145, sum(head_high) / 2, head_x + 0.145, bridge[1])
-        self.vbd_label = (cap_left - 1.7, sum(bridge) / 2)
+        self.vbd_label = (cap_left - 4.3, sum(bridge) / 2)
         sheet.label("vbd", METAL2, *self.vbd_label)
 
         # Place the decoupling cap, top plate on the bias line, bottom plate on the array's top tie
+        # The cap overlaps the mirror's well, which it may because it uses only Metal5 and above.
+        # Its bottom plate is tied at the far corner, to keep the via stack clear of the reference line.
         cap_bottom = self.array_top + 1.7
         sheet.place(kit.device("cmim", w="20u", l="20u"), cap_left, cap_bottom)
-        pad = (cap_left - 3.8, bridge[1] - 2.6, cap_left - 1.2, bridge[1])
+        pad = (cap_left - 3.8, bridge[0], cap_left - 1.2, bridge[0] + 2.6)
         self.box(TOPMETAL1, pad[0], pad[1], cap_left + 2.0, pad[3])
         sheet.via(METAL2, METAL5, *pad)
         sheet.cuts(TOPVIA1, pad[0] + 0.42, pad[1] + 0.42, pad[2] - 0.42, pad[3] - 0.42, 0.42, 0.42)
-        sheet.via(METAL1, METAL5, cap_left, cap_bottom - 0.5, cap_left + 2.0, cap_bottom + 1.0)
-        self.box(METAL1, cap_left, self.rails[-1], cap_left + 2.0, cap_bottom + 1.0)
-
-        # Tie this corner to the array's top tie
-        self.box(METAL1, left - 1.0, self.rails[-1], left - 0.5, bottom - 0.45)
+        tie = (cap_left + 18.0, cap_left + 20.0)
+        sheet.via(METAL1, METAL5, tie[0], cap_bottom - 0.5, tie[1], cap_bottom + 0.6)
+        self.box(METAL1, tie[0], self.rails[-1], tie[1], cap_bottom + 0.6)
         self.mirror_ring = ring
 
     # Supplies
