@@ -24,7 +24,8 @@ $(BUILD)/fixtures/seed.sp: scripts/seed_fixture.py
 
 # run the whole circuit at typical
 top: all
-	signoff sim signoff/bauvco.toml top --corner tt
+	@echo "top: the whole circuit at tt on the extracted core, 0.9 us of transient, about 14 minutes"
+	signoff sim -j 1 signoff/bauvco.toml top --corner tt
 
 # run the tests and the sign-off
 test: pytest signoff
