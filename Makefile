@@ -24,7 +24,7 @@ $(BUILD)/fixtures/seed.sp: scripts/seed_fixture.py
 
 # run the whole circuit at typical
 top: all
-	@echo "top: the whole circuit at tt on the extracted core, 0.9 us of transient, about 14 minutes"
+	@echo "top: the whole circuit at tt on the extracted core, 0.9 us of transient, about 10 minutes"
 	signoff sim -j 1 signoff/bauvco.toml top --corner tt
 
 # run the tests and the sign-off
@@ -52,8 +52,13 @@ layout:
 	$(PYTHON_EXE) layout/core.py --out $(BUILD)/gds --work $(BUILD)/layout
 	$(PYTHON_EXE) layout/rules.py $(LAYOUT_CELLS:%=$(BUILD)/gds/%.gds)
 
-# write the netlists that signoff simulates in place of Magic's for the cells with varactors
+# write the netlists that signoff simulates in place of Magic's, with the varactors put back
+# and the parallel fingers merged
 layout-netlist: layout
+	$(PYTHON_EXE) layout/extract.py $(BUILD)/gds/vco_pair.gds vco_pair $(BUILD)/layout/vco_pair.spice \
+		--schematic ip/vco_pair.sp --no-varactors --work $(BUILD)/layout/extract
+	$(PYTHON_EXE) layout/extract.py $(BUILD)/gds/tail_dac.gds tail_dac $(BUILD)/layout/tail_dac.spice \
+		--schematic ip/tail_dac.sp --no-varactors --work $(BUILD)/layout/extract
 	$(PYTHON_EXE) layout/extract.py $(BUILD)/gds/vco_varactor.gds vco_varactor $(BUILD)/layout/vco_varactor.spice \
 		--schematic ip/vco_varactor.sp --work $(BUILD)/layout/extract
 	$(PYTHON_EXE) layout/extract.py $(BUILD)/gds/vco_core.gds vco_core $(BUILD)/layout/vco_core.spice \
@@ -77,13 +82,19 @@ CROSSING_CORNERS := ss_cold_bcs ff_hot_wcs ss_cold_high_supply ff_hot_low_supply
 
 crossings: all
 	@mkdir -p $(BUILD)/crossings
-	@for bench in $(CROSSING_BENCHES); do \
+	@failed=""; for bench in $(CROSSING_BENCHES); do \
 		for corner in $(CROSSING_CORNERS); do \
-			echo "crossings: $$bench at $$corner"; \
+			echo "crossings: $$bench at $$corner" | tee -a $(BUILD)/crossings/summary.txt; \
 			signoff sim -j 1 benches/crossings/crossings.toml $$bench --corner $$corner \
-				--out $(BUILD)/crossings/$$bench-$$corner 2>&1 | tee -a $(BUILD)/crossings/summary.txt; \
+				--out $(BUILD)/crossings/$$bench-$$corner > $(BUILD)/crossings/$$bench-$$corner.log 2>&1 \
+				|| failed="$$failed $$bench-$$corner"; \
+			tee -a $(BUILD)/crossings/summary.txt < $(BUILD)/crossings/$$bench-$$corner.log; \
+			if grep -q -e "missed" -e "not measured" $(BUILD)/crossings/$$bench-$$corner.log; then \
+				failed="$$failed $$bench-$$corner"; \
+			fi; \
 		done; \
-	done
+	done; \
+	if [ -n "$$failed" ]; then echo "crossings: missed or failed:$$failed"; exit 1; fi
 
 clean:
 	rm -rf $(BUILD)

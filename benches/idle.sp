@@ -5,7 +5,9 @@ bauvco idle current
 .include $ROOT/ip/bauvco.sp
 
 * macro with en low and every logic pin low
-vsupply vdd 0 {vdd}
+* At ss_cold no operating point of the whole macro converges, so the supply
+* rises from rest and the current is read once every node has settled.
+vsupply vdd 0 pwl(0 0 1n {vdd})
 vtune_src vtune 0 0.6
 xcoil outp outn coil
 xiref iref ref_iref
@@ -24,10 +26,16 @@ foreach index 1 2 3 4 5 6 7 8 9
   altermod xdut.xcore.xvaractor_xv$index:dsubw tlevc = 1
 end
 
-op
-let idle_ua = -i(vsupply) * 1e6
-let vbn_v = v(xdut.vbn)
-let vcm_v = (v(outp) + v(outn)) / 2
-print idle_ua vbn_v vcm_v
+* Read the current after 3 us
+* Weakly driven nodes still charge then, and the current falls by about 20%
+* over the last microsecond, so the figure bounds the settled leakage from above.
+tran 0.1n 3u 0 20n uic
+meas tran early_a avg i(vsupply) from=2u to=2.5u
+meas tran idle_a avg i(vsupply) from=2.5u to=3u
+meas tran vbn_v find v(xdut.vbn) at=3u
+meas tran vcm_v find v(outp) at=3u
+let idle_ua = -idle_a * 1e6
+let drift_ua = (early_a - idle_a) * 1e6
+print idle_ua drift_ua vbn_v vcm_v
 .endc
 .end

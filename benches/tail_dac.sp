@@ -56,6 +56,12 @@ xcoil outp outn coil
 rdamp outp outn 60
 vsense tail dactail 0
 
+* Solve with KLU
+* With Magic's netlists of the DAC and pair, one device a finger, the default
+* sparse solver stalled the quiescent run at ff_hot at 0.33 ns, with the step
+* cut to 1e-23 s on the tail current.
+.option klu
+
 .control
 * Set the kit's varactor well diode to TLEVC = 1
 * Its default temperature law drives the junction potential negative above about 52 C.
@@ -77,7 +83,7 @@ set dnl = $&dnl_max_lsb
 * Step the code and time the steps 0 to 16, 16 to 24 and 15 to 16
 tran 5p 105n 0 20p
 let itail = i(vsense)
-wrdata steps.txt itail v(xdac.vbt) v(tail) v(outp) v(vbd)
+wrdata steps.txt itail v(tail) v(outp) v(vbd)
 let halflsb = 0.5 * $lsb * 1e-6
 let worst = 0
 foreach edge 5e-9 30e-9 80e-9

@@ -46,6 +46,11 @@ rholdn outn pairoff 1meg
 * Differential test current
 itest outn outp dc 0 ac 1
 
+* Allow the operating point more Newton iterations
+* At ff_hot the extracted DAC and pair missed the default 100, gmin and source
+* stepping failed, and the transient operating point then ran past the time-out.
+.option itl1=1000
+
 .control
 * Set the kit's well diode to TLEVC = 1, because the default law
 * gives it a negative junction potential above about 52 C.

@@ -57,9 +57,16 @@ xseed outp outn noise_seed
 * Loosen the tolerance and use KLU for this long run only
 * Against a 2 ps, reltol = 1e-4 run of the core, a 5 ps step with trapezoidal
 * integration reads the frequency 0.5 MHz low, and gear reads it 4 MHz low.
+* A 10 ps ceiling halves the run and reads the frequency another 3 to 5 MHz
+* low against the 5 ps ceiling (whole circuit at tt).
 .option reltol=1e-3 klu method=trap
 
 .control
+* Keep the analog truncation tolerance
+* ngspice cuts trtol from 7 to 1 once XSPICE devices are present, which only
+* shortens the steps of the tank, since the bridges switch on clock breakpoints.
+set xtrtol=7
+
 * Set the kit's varactor well diode to TLEVC = 1
 * Its default temperature law drives the junction potential negative above about 52 C.
 * The core is simulated on its extraction, where the varactors are named xvaractor_xv1 to 9.
@@ -68,7 +75,7 @@ foreach index 1 2 3 4 5 6 7 8 9
 end
 
 save outp outn div2_out vtune_gen vdd_gen vdd en strobe done railed code4 code3 code2 code1 code0 xseed.gate vsupply#branch
-tran 2p 905.0013n 0 5p uic
+tran 2p 905.0013n 0 10p uic
 write top.raw outp outn div2_out vtune_gen vdd_gen vdd en strobe done railed code4 code3 code2 code1 code0 xseed.gate vsupply#branch
 .endc
 .end

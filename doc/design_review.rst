@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, by reading and hand calculation, with the device figures checked in short kit runs. Each finding below names its failing case, its severity, the fix that the first cut carries, and the bench or row that covers it. Findings R1 to R8 come from the first review of the plan, and C1 to C4 from a second review of the revised plan. A row named here is a row of the project's sign-off configuration, run at every corner unless it says otherwise.
+The plan was reviewed before design work began, by reading and hand calculation, with the device figures checked in short kit runs. Each finding below names its failing case, its severity, the fix that the design carries, and the bench or row that covers it. Findings R1 to R8 come from the first review of the plan, and C1 to C4 from a second review of the revised plan. D1 to D11 come from the review of the first cut, which read its whole-circuit runs cycle by cycle. The fixes for D1, D2, D6 and D7 change the topology of the detector, the search timing, the power-down and the LO outputs, so that revision of the plan was reviewed again by one reviewer who had no part in it and got only the specification and the plan, working cases in short kit runs. Its findings are P1 to P6. A row named here is a row of the project's sign-off configuration, run at every corner unless it says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -45,7 +45,7 @@ The plan was reviewed before design work began, by reading and hand calculation,
    * - R7
      - Long transients at four corners overrun the CI aim of 30 minutes.
      - Medium
-     - The top bench ends at 0.74 us, saves only the probed nets, uses KLU with a 5 ps step ceiling, and seeds noise only up to 120 ns. The planted fault aims at the short det_trip bench.
+     - The top bench saves only the probed nets, uses KLU with trapezoidal integration, keeps trtol at 7 beside the XSPICE bridges, takes a 10 ps step ceiling, and seeds noise only up to 120 ns. The planted faults aim at the short det_trip and tail_dac benches.
      - The CPU time of top and the wall time of CI, recorded in the table below.
    * - R8
      - A follower at L = 10 um has a transit time far above the period, which the quasi-static model would hide.
@@ -55,8 +55,8 @@ The plan was reviewed before design work began, by reading and hand calculation,
    * - C1
      - The assembled core is never drawn or extracted, so routing resistance and capacitance between the leaves and a short between outp and outn go unseen.
      - High
-     - Not built yet. The core is to be drawn as one layout, checked, and extracted with its routing for every row that the specification marks extracted.
-     - Listed as pending (layout_vco_core).
+     - layout/core.py draws the pair, the varactors, the fixed capacitors, the tail DAC and the core as one layout. The core's extraction, its routing included, is what every whole-circuit bench simulates. A Metal5 bridge between the outp and outn spines, drawn on a scratch copy, failed LVS with the two ports shorted.
+     - vco_core configuration (DRC, LVS, core_resonance); top on the extracted core; the planted layout fault in the tail DAC configuration.
    * - C2
      - A diode stacked on a saturated replica DAC unit leaves vbn undefined, so a 3% feed mismatch moves V(tail) by about 75 mV.
      - High
@@ -65,13 +65,98 @@ The plan was reviewed before design work began, by reading and hand calculation,
    * - C3
      - At ss_cold the search is expected to rail at code 31, far past the voltage-limited edge, and a later rise of the supply would then push the amplitude above 0.95 V.
      - Medium
-     - The first cut does not rail there. Its loaded tank Rp is about 277 ohm at ss_cold, not 230, so the search ends at code 11 with 0.69 V and railed low (top at ss_cold). The AC-coupled PMOS gates under a tank common-mode loop are not adopted. A rise of the supply to 1.32 V after calibration is not simulated.
-     - top at ss_cold (amp_cal, railed, and amp_stepped_v after a 50 mV supply step). The supply rise stays listed as pending.
+     - The search does not rail at ss_cold, because the loaded tank Rp there is about 280 ohm, not 230. The AC-coupled PMOS gates under a tank common-mode loop are not adopted. The top bench moves the supply to the other end of its range after calibration (D8).
+     - top rows amp_cal, railed and supply_moved_amplitude.
    * - C4
      - A start-up seed of 20 ns ends before the first trial code reaches the tail, so the oscillator would start from solver error.
      - High
      - The seed runs from rest to 120 ns, beyond the first trial at about 65 ns. Its density is the tank's thermal noise from the fixture, held against a .noise run.
      - top row seed_covers_first_trial; seed_noise row seed_sized_from_noise.
+   * - D1
+     - The first cut's followers peak-detect each tank node about its mean, so they read half the amplitude plus the common-mode second harmonic (36 mV at ss_cold, 41 mV at ff_hot). The trip inside the circuit lay near 0.72 V at ss_cold and 0.86 V at ff_hot, against 0.78 and 0.83 V from the sine-driven bench.
+     - High
+     - The harmonic could not be removed at its source (a 10 pF vtune capacitor lowered it only from 31 to 20 mV at ff_hot on the core). The detector now senses the peak of outp with an NMOS follower and the trough of outn with a PMOS follower at the same instant, each against a DC replica, averaged into the comparator, so the common-mode term cancels.
+     - det_trip row det_trip_harmonic (40 mV at 0 and 180 degrees, shift at most 15 mV); det_trip_window; top rows amp_centred and amp_cal.
+   * - D2
+     - At ss_hot the first trial was strobed while the oscillator was still starting from the seed (0.815 V at the strobe, 0.830 V settled), and the search ended above its trip.
+     - High
+     - The first trial lasts eight clock cycles and the others four. The search ends about 0.53 us after en.
+     - top row strobe_settled (largest strobe error over the trials, at most 10 mV).
+   * - D3
+     - The search keeps the largest code that reads below the trip, so the result lies up to one step below it.
+     - Medium
+     - The references place the trip half a step above 0.80 V (0.823 V at tt).
+     - top row amp_centred (0.72 to 0.88 V); det_trip_window.
+   * - D4
+     - With the code calibrated at vtune 0.6 V, ss_cold at vtune 0.1 V gave 0.626 V and ff_hot at 1.1 V gave 0.975 V.
+     - Medium
+     - Centring (D3) and the revised detector. top steps vtune through 0.1, 0.35, 0.6, 0.85 and 1.1 V and interpolates the amplitude at the vtune that gives each band edge.
+     - top rows amp_band_low and amp_band_high (0.65 to 0.95 V).
+   * - D5
+     - The tail DAC units ran in triode, so the full-scale current moved by 15.4% (tt) to 17.6% (ss_cold) for V(tail) 30 mV either side of its operating point.
+     - Medium
+     - Units of 104/0.8 um on a bias line of their own at about 1.5 uA a square, fed with 400 uA, and switches twice as wide.
+     - pair_op row dac_full_scale_slope (at most 10%).
+   * - D6
+     - With en low the macro drew 64 to 479 uA, mostly in the self-biased LO buffers.
+     - Medium
+     - en enters the macro and gates every path from vdd: the DAC's bit drivers and its bias feed, nbias, the detector's sinks and followers, the LO buffers (gate clamped, feedback resistor opened) and the dividers (qb held high).
+     - idle row idle_current (at most 5 uA, read 2.5 to 3 us after the supply rises with en low).
+   * - D7
+     - lo_p and lo_n left the macro from the buffers' last inverters, which also drive the divider stage.
+     - Low
+     - A pin driver (lo_driver) for a stated load of 50 fF on each pin, with its own first stage beside the divider's clock gates.
+     - lo_div rows lo_pin_swing_low and lo_pin_swing_high; top and every bench of the LO path carry 50 fF on both pins.
+   * - D8
+     - A supply rise after calibration at 1.08 V was not simulated.
+     - Medium
+     - top moves the supply to the other end of its range (1.08 to 1.32 V, 1.32 to 1.08 V, 1.2 to 1.32 V) with the code held and measures the amplitude there.
+     - top row supply_moved_amplitude (0.65 to 0.95 V).
+   * - D9
+     - The tail-voltage mismatch row ran only at tt, with a one-finger replica (sigma about 8.8 mV), where ss_cold would fail about one part in eight.
+     - Medium
+     - The nbias replica is four pair fingers at the same density.
+     - nbias_mc row nbias_tail_mismatch at tt and ss_cold (20 samples).
+   * - D10
+     - The DAC step row timed only the step from 15 to 16, where the bias-line kick cancels, with 100 pF holds that hid the tank's own dynamics.
+     - Medium
+     - The bench now times the steps 0 to 16, 16 to 24 and 15 to 16 with the tank's own capacitance and a damped coil. That showed 21 ns at ss_cold, fixed by a keep-alive unit, 10 kohm NMOS gate bias and a 400 uA bias feed.
+     - tail_dac row dac_step_settle (worst of the three steps, at most 10 ns).
+   * - D11
+     - The comparator's comment gave the wrong reason for its input length, and the detector's claimed weak inversion for its followers.
+     - Low
+     - Both reasons corrected. The comparator's L = 0.5 um is for matching area, and the detector's reasons were rewritten for its new sizes.
+     - Reading of ip/comparator.sp and ip/detector.sp.
+   * - P1
+     - The planned LO pin driver hung on the divider's clock node and stopped toggling at ss_cold and ss_hot (pins 0.6 to 1.12 V, clock 0.12 to 0.98 V).
+     - High
+     - The driver has its own first stage and a taper of about 2.5, with Wp = 1.5 Wn.
+     - lo_div rows lo_divide_low_swing, lo_divide_high_swing, lo_pin_swing_low and lo_pin_swing_high.
+   * - P2
+     - The planned detector's trip drifted from 0.768 V (ss_cold) to 0.871 V (ff_hot), mostly with temperature, because its DC replicas do not see the followers' pulsed gate-source excess.
+     - Medium
+     - The replicas run at four to five times their followers' density, as series stacks of follower-sized segments. The trip now spans 0.815 to 0.830 V.
+     - det_trip row det_trip_window; top row amp_centred.
+   * - P3
+     - The plan's trip equation had the wrong sign on the trough bias, so the planned references tripped at 1.14 V.
+     - Medium
+     - Equation corrected to k A = vrefp - vrefn + vb + x. The references are 0.45 and 0.856 V.
+     - det_trip row det_trip_window.
+   * - P4
+     - With en low the planned detector still drew 0.3 to 1.9 uA from vdd through its followers and averaging resistors.
+     - Low
+     - NMOS switches open every sink and both PMOS follower drains, and a PMOS holds the PMOS sources' gate line at vdd.
+     - idle row idle_current.
+   * - P5
+     - The plan took the LO drivers' C V^2 f power for their current, and so underestimated the supply current.
+     - Low
+     - With a 100 fF load the LO path drew 1.44 mA at tt, so the stated load is 50 fF (0.32 mA a pin).
+     - top row idd_cal.
+   * - P6
+     - The nbias mirror has little headroom at ss_cold, so it delivers 184 uA of its 200 uA.
+     - Low
+     - No change. V(tail) at code 31 is 0.139 V at ss_cold with that current, and its mismatch row passes there.
+     - pair_op row pair_tail_headroom; nbias_mc row nbias_tail_mismatch.
 
 Run times
 ---------

@@ -63,11 +63,11 @@ def varactor_cells(layout):
     return {cell.cell_index() for cell in layout.each_cell() if VARACTOR_CELL.fullmatch(cell.name)}
 
 
-def flatten(layout, cell, path, labels):
+def flatten(layout, cell, path, labels, name=None):
     """Write the cell flattened, with the given labels only (text, layer, x, y in dbu)."""
     flat = kdb.Layout()
     flat.dbu = layout.dbu
-    top = flat.create_cell(cell.name)
+    top = flat.create_cell(name or cell.name)
     top.copy_tree(cell)
     for part in flat.each_cell():
         for index in flat.layer_indexes():
@@ -206,17 +206,7 @@ def own_coupling(layout, child, folder):
     roles = ("g1", "w", "g2")
     labels = [(role, METAL1, pin.center().x, pin.center().y) for role, pin in zip(roles, pins_of(layout, child))]
     path = os.path.join(folder, "varactor_alone.gds")
-    alone = kdb.Layout()
-    alone.dbu = layout.dbu
-    top = alone.create_cell("varactor_alone")
-    top.copy_tree(child)
-    for part in alone.each_cell():
-        for index in alone.layer_indexes():
-            part.shapes(index).clear(kdb.Shapes.STexts)
-    top.flatten(True)
-    for text, layer, x, y in labels:
-        top.shapes(alone.layer(*layer)).insert(kdb.Text(text, x, y))
-    alone.write(path)
+    flatten(layout, child, path, labels, "varactor_alone")
     _, capacitors = read_magic(run_magic(path, "varactor_alone", folder))
     coupling = collections.Counter()
     for a, b, farads in capacitors:
@@ -235,8 +225,10 @@ def parse_value(word):
 def merge_fingers(devices):
     """Drop MOS whose four terminals share one net, and merge MOS fingers in parallel into one device.
 
-    Magic writes each finger as a device of its own. Merged, they simulate alike (the
-    extraction carries no resistance) at a fraction of the cost.
+    Magic writes each finger as a device of its own. The kit's MOS wrapper expects an
+    extractor to give one device with ng fingers and the diffusion totals, as merged
+    here. PSP treats shared fingers differently from separate devices, so the merged
+    pair reads about 20% less device capacitance than Magic's split one.
     """
     merged, order, dead = {}, [], 0
     for name, nodes, model, values in devices:
@@ -286,6 +278,7 @@ def main():
     parser.add_argument("--schematic", required=True, help="SPICE file with the cell's .subckt, for its ports")
     parser.add_argument("--work", default="build/layout/extract", help="folder for Magic's files")
     parser.add_argument("--prefix", default="", help="prefix of the varactors' names, as a flattened schematic gives them")
+    parser.add_argument("--no-varactors", action="store_true", help="the cell holds no varactor, so only merge Magic's fingers")
     args = parser.parse_args()
 
     layout = kdb.Layout()
@@ -302,7 +295,7 @@ def main():
 
     # Trace the varactors to the labelled nets
     tracer = Tracer(layout, cell)
-    found = varactors(layout, cell, tracer)
+    found = [] if args.no_varactors else varactors(layout, cell, tracer)
     print(f"extract: {len(found)} varactors traced in {args.gds}")
 
     # Extract the whole cell with Magic
@@ -363,7 +356,8 @@ def main():
         fail(f"the ports {' '.join(missing)} reach nothing in the layout")
 
     with open(args.output, "w") as stream:
-        stream.write(f"* {args.cell}, extracted by Magic with the kit's varactors put back\n")
+        put_back = "with its fingers merged" if args.no_varactors else "with the kit's varactors put back"
+        stream.write(f"* {args.cell}, extracted by Magic {put_back}\n")
         stream.write(f".subckt {args.cell} {' '.join(ports)}\n" + "\n".join(lines) + f"\n.ends {args.cell}\n")
     total = sum(farads for *_, farads in capacitors)
     print(f"extract: wrote {args.output}, {len(kept)} devices, {len(found)} varactors, {len(capacitors)} capacitors, {total * 1e15:.4g} fF")

@@ -16,6 +16,7 @@ HOLD_SPAN = 40e-9
 SUPPLY_UP = 10e-9
 STROBE_SPAN = 2e-9
 SETTLE_SPACING = 4e-9
+CODE_GLITCH = 0.2e-9
 TRIALS = 5
 TUNE_PLATEAUS = 5
 BAND_EDGES_HZ = {"low": 2.400e9, "high": 2.4835e9}
@@ -35,9 +36,17 @@ def supply_current(branch):
 
 
 def code_trace(waves, supply):
-    code = np.zeros(len(waves["time"]), dtype=int)
+    time = waves["time"]
+    code = np.zeros(len(time), dtype=int)
     for weight, name in zip([16, 8, 4, 2, 1], CODE_BITS):
         code += weight * logic_level(waves[name], supply)
+
+    # Drop codes read inside the bit edges
+    # A time point in the middle of the 50 ps bridge ramps can read a code in between.
+    changes = list(np.nonzero(np.diff(code))[0] + 1)
+    for start, stop in zip(changes, changes[1:]):
+        if time[stop] - time[start] < CODE_GLITCH:
+            code[start:stop] = code[stop]
     return code
 
 

@@ -192,6 +192,19 @@ def test_strobe_error_picks_the_slow_trial(slow_trial):
     assert found["strobe_error_mv"] == pytest.approx(expected, rel=0.05)
 
 
+def test_code_read_inside_the_bit_edges_is_dropped(figures):
+    waves = synthetic_run()
+    time = waves["time"]
+    at = np.searchsorted(time, TRIAL_STARTS[2]) - 1
+    between = TRIAL_CODES[1] | TRIAL_CODES[2]
+    assert between not in TRIAL_CODES[1:3]
+    for bit in range(5):
+        waves[f"v(code{bit})"][at] = VDD * ((between >> bit) & 1)
+    found = top_post.measure(waves)
+    assert found["code"] == figures["code"]
+    assert found["strobe_error_mv"] == pytest.approx(figures["strobe_error_mv"])
+
+
 def test_search_that_never_ends_fails():
     waves = synthetic_run()
     waves["v(done)"] = np.zeros(len(waves["time"]))
