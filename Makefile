@@ -52,8 +52,8 @@ layout:
 	$(PYTHON_EXE) layout/core.py --out $(BUILD)/gds --work $(BUILD)/layout
 	$(PYTHON_EXE) layout/rules.py $(LAYOUT_CELLS:%=$(BUILD)/gds/%.gds)
 
-# write the netlists that signoff simulates in place of Magic's, with the varactors put back
-# and the parallel fingers merged
+# write the netlists that signoff simulates in place of Magic's, with the parallel fingers
+# merged and, in the cells that hold them, the varactors put back
 layout-netlist: layout
 	$(PYTHON_EXE) layout/extract.py $(BUILD)/gds/vco_pair.gds vco_pair $(BUILD)/layout/vco_pair.spice \
 		--schematic ip/vco_pair.sp --no-varactors --work $(BUILD)/layout/extract
@@ -85,13 +85,12 @@ crossings: all
 	@failed=""; for bench in $(CROSSING_BENCHES); do \
 		for corner in $(CROSSING_CORNERS); do \
 			echo "crossings: $$bench at $$corner" | tee -a $(BUILD)/crossings/summary.txt; \
-			signoff sim -j 1 benches/crossings/crossings.toml $$bench --corner $$corner \
+			if ! signoff sim -j 1 benches/crossings/crossings.toml $$bench --corner $$corner \
 				--out $(BUILD)/crossings/$$bench-$$corner > $(BUILD)/crossings/$$bench-$$corner.log 2>&1 \
-				|| failed="$$failed $$bench-$$corner"; \
-			tee -a $(BUILD)/crossings/summary.txt < $(BUILD)/crossings/$$bench-$$corner.log; \
-			if grep -q -e "missed" -e "not measured" $(BUILD)/crossings/$$bench-$$corner.log; then \
+				|| grep -q -e "missed" -e "not measured" $(BUILD)/crossings/$$bench-$$corner.log; then \
 				failed="$$failed $$bench-$$corner"; \
 			fi; \
+			tee -a $(BUILD)/crossings/summary.txt < $(BUILD)/crossings/$$bench-$$corner.log; \
 		done; \
 	done; \
 	if [ -n "$$failed" ]; then echo "crossings: missed or failed:$$failed"; exit 1; fi

@@ -4,16 +4,19 @@ VCO tank AC
 .include $ROOT/benches/fixtures/refs.sp
 
 * Supply, enable and bias reference
-vsupply vdd 0 {vdd}
-ven en 0 {vdd}
+* Each rises in 1 ns from zero, so the biased copy below is powered for the
+* transient that finds its common mode and unpowered in the AC operating points.
+vsupply vdd 0 pwl(0 0 1n {vdd})
+ven en 0 pwl(0 0 1n {vdd})
 xiref iref ref_iref
 
 * Biased copy of the core at code 21, for the tank common mode
-vbit0 drive0 0 {vdd}
+* A 3 ohm resistor stands for the coil, which would make the copy oscillate.
+vbit0 drive0 0 pwl(0 0 1n {vdd})
 vbit1 drive1 0 0
-vbit2 drive2 0 {vdd}
+vbit2 drive2 0 pwl(0 0 1n {vdd})
 vbit3 drive3 0 0
-vbit4 drive4 0 {vdd}
+vbit4 drive4 0 pwl(0 0 1n {vdd})
 rbit0 drive0 b0 1k
 rbit1 drive1 b1 1k
 rbit2 drive2 b2 1k
@@ -22,7 +25,7 @@ rbit4 drive4 b4 1k
 xdac biastail b0 b1 b2 b3 b4 en iref vbd vdd 0 tail_dac
 xnbias vbn en vbd vdd 0 nbias
 xbiaspair biasp biasn biastail vbn vdd 0 vco_pair
-xbiascoil biasp biasn coil
+rbiascoil biasp biasn 3.016
 
 * Tuning voltage through its source impedance
 vtune tunesource 0 0.1
@@ -46,10 +49,6 @@ rholdn outn pairoff 1meg
 * Differential test current
 itest outn outp dc 0 ac 1
 
-* Allow the operating point more Newton iterations
-* At ff_hot the extracted DAC and pair missed the default 100, gmin and source
-* stepping failed, and the transient operating point then ran past the time-out.
-.option itl1=1000
 
 .control
 * Set the kit's well diode to TLEVC = 1, because the default law
@@ -64,9 +63,11 @@ altermod xvar.xv7:dsubw tlevc = 1
 altermod xvar.xv8:dsubw tlevc = 1
 altermod xvar.xv9:dsubw tlevc = 1
 
-* Find the common mode of the biased core
-op
-let vcm = (v(biasp) + v(biasn)) / 2
+* Find the common mode of the biased copy from rest
+* The operating point of the biased copy with the tank under test failed at
+* ff_hot and ss_hot, and ngspice's transient fallback then ran past the time-out.
+tran 1n 1u 0 10n uic
+meas tran vcm find v(biasp) at=1u
 set vcm = $&vcm
 alter vpairoff dc = $vcm
 

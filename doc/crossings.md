@@ -26,15 +26,19 @@ The target first builds `all`, which redraws the layout and writes the extracted
 signoff sim -j 1 benches/crossings/crossings.toml BENCH --corner CORNER --out build/crossings/BENCH-CORNER
 ```
 
-Every run appends its figures and its rows to `build/crossings/summary.txt`, so remove the folder before you start or the summary will hold old runs as well. The make exits with status 0 even when a run fails or a row is missed, because each run is piped through `tee`. You must read the summary to learn the result.
+The output of each run is kept in `build/crossings/BENCH-CORNER.log` and appended to `build/crossings/summary.txt` after a line that names the bench and the corner. Remove the folder before you start, or the summary will hold old runs as well.
 
-Drawn cells are simulated on their extracted netlists and the other cells on their schematics. signoff marks every row of these runs "on the schematic", names the cells that it took from their schematics (nbias for pair_op and tank) and prints "Not a sign-off".
+A failed run or a missed row does not stop the target. When every run has finished, it prints `crossings: missed or failed:` followed by the runs concerned and exits with status 1, which make reports as `Error 1`. The summary gives the figures behind each name. (The run below was made before a fix that names each run once, so its console line names pair_op-ss_cold_bcs and comparator-ss_cold_bcs twice each.)
 
-The run of 2026-12-24 took 79 minutes. The two tank runs that failed took 55 of them, because one ran into the 30-minute time-out and the other spent 25 minutes in the transient operating point before it failed.
+Drawn cells are simulated on their extracted netlists and the other cells on their schematics. The pair and the tail DAC use Magic's netlists with their parallel fingers merged, as `make layout-netlist` writes them. signoff marks every row of these runs "on the schematic", names the cells that it took from their schematics (nbias for pair_op and tank) and prints "Not a sign-off".
+
+The run of 2026-12-24 took 20 minutes. det_trip and lo_div took about two minutes at each corner, 17 minutes together, and every other run finished in under half a minute.
 
 ## Results of 2026-12-24
 
-Every figure below was made by `make crossings` on 2026-12-24 at commit 1db0a54, so each cell comes from `signoff sim -j 1 benches/crossings/crossings.toml BENCH --corner CORNER` with the bench named in the heading and the corner named in the column. A figure is followed by met or missed against the bound. A run that gave no value is marked "not measured", and its error is given under Missed rows and failed runs.
+Every figure below was made by `make crossings` on 2026-12-24 at commit 16e4c2a, so each cell comes from `signoff sim -j 1 benches/crossings/crossings.toml BENCH --corner CORNER --out build/crossings/BENCH-CORNER` with the bench named in the heading and the corner named in the column. A figure is followed by met or missed against the bound. A run that gave no value is marked "not measured", and its error is given under Missed rows and failed runs.
+
+After this run the tank bench stopped using an operating point for its biased copy of the core (see the note "Tank bench hung at ff_hot and ss_hot"). The tank was run again at the four crossings with `signoff sim -j 1 benches/crossings/crossings.toml tank --corner CORNER`, and every tank figure below came out the same to four digits.
 
 ### pair_op
 
@@ -50,10 +54,10 @@ Every figure below was made by `make crossings` on 2026-12-24 at commit 1db0a54,
 
 | Row | Bound | ss_cold_bcs | ff_hot_wcs | ss_cold_high_supply | ff_hot_low_supply |
 |---|---|---|---|---|---|
-| tank_rp_low_tune | at least 230 ohm | 267.5 ohm, met | not measured | 258.6 ohm, met | not measured |
-| tank_rp_high_tune | at least 230 ohm | 389.0 ohm, met | not measured | 352.2 ohm, met | not measured |
-| tank_q_low_tune | at least 7.5 | 8.933, met | not measured | 8.800, met | not measured |
-| tank_q_high_tune | at least 7.5 | 10.89, met | not measured | 10.37, met | not measured |
+| tank_rp_low_tune | at least 230 ohm | 274.6 ohm, met | 255.5 ohm, met | 265.5 ohm, met | 263.0 ohm, met |
+| tank_rp_high_tune | at least 230 ohm | 404.6 ohm, met | 325.9 ohm, met | 365.4 ohm, met | 368.8 ohm, met |
+| tank_q_low_tune | at least 7.5 | 9.021, met | 8.762, met | 8.891, met | 8.863, met |
+| tank_q_high_tune | at least 7.5 | 11.06, met | 9.936, met | 10.53, met | 10.53, met |
 
 ### det_trip
 
@@ -94,22 +98,20 @@ Every figure below was made by `make crossings` on 2026-12-24 at commit 1db0a54,
 
 | Row | Bound | ss_cold_bcs | ff_hot_wcs | ss_cold_high_supply | ff_hot_low_supply |
 |---|---|---|---|---|---|
-| idle_current | at most 5 uA | not measured | 0.6306 uA, met | not measured | 0.5610 uA, met |
+| idle_current | at most 5 uA | 0.1025 uA, met | 0.7260 uA, met | 0.1116 uA, met | 0.6541 uA, met |
 
 ## Missed rows and failed runs
 
-One row was missed. pair_voltage_limit gave 0.6397 V at ss_cold_bcs against at least 0.65 V. It is already in the sign-off's pending list, and the note "NMOS-side voltage limit below 0.65 V at ss_cold" gives the attempts to close it.
+The make ended with `crossings: missed or failed: pair_op-ss_cold_bcs pair_op-ss_cold_bcs comparator-ss_cold_bcs comparator-ss_cold_bcs`. Every missed row and every row left without a value is listed in `signoff/pending`.
 
-Five runs gave no value for their rows:
+One row was missed. pair_voltage_limit gave 0.6397 V at ss_cold_bcs against at least 0.65 V. It is the same miss as at the sign-off corner ss_cold, and the note "NMOS-side voltage limit below 0.65 V at ss_cold" gives the attempts to close it.
+
+One run gave no value for its rows:
 
 | Bench | Corner | Error reported by signoff |
 |---|---|---|
-| tank | ff_hot_wcs | ngspice had not finished after 30 minutes. The first tuning point had finished. At the second, dynamic gmin, true gmin and source stepping had failed, and the transient operating point was still running. |
-| tank | ff_hot_low_supply | ngspice reported "Transient op failed, timestep too small" and "The operating point could not be simulated successfully" on the second tuning point, after the same three steppings failed. |
 | comparator | ss_cold_bcs | The measures fall_time and rise_time found nothing, and the other figures rest on them. |
-| idle | ss_cold_bcs | ngspice reported "Transient op failed, timestep too small" and "The operating point could not be simulated successfully". |
-| idle | ss_cold_high_supply | ngspice reported "Transient op failed, timestep too small" and "The operating point could not be simulated successfully". |
 
 The comparator run at ss_cold_bcs did complete its offset search, and the run log shows the search ending at 5.57 mV, outside the 4 mV bound. signoff recorded no value for either comparator row, because the delay measures that followed found no transition of q. Treat the offset at this corner as unknown until the run gives a figure.
 
-All four tank runs were made before the tank bench raised its Newton iteration limit (`itl1 = 1000`), as described in the note "Tank bench hung at ff_hot". They have not been run again since that change.
+The earlier run at commit 1db0a54 also lost the tank at both ff crossings and idle at both ss_cold crossings. These were fixed as the notes "Tank bench hung at ff_hot and ss_hot" and "Idle current had no operating point at ss_cold" describe, and every one of those runs gave its figures here.
