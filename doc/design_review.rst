@@ -161,18 +161,16 @@ The plan was reviewed before design work began, by reading and hand calculation,
 Run times
 ---------
 
-The figures below were measured on an 8-core machine on 2026-12-23.
+The figures below were measured on an 8-core machine on 2026-12-24.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
      - Time
-   * - top at tt (``signoff sim signoff/bauvco.toml top --corner tt``)
-     - 395 s CPU
+   * - top at tt on the extracted core (``signoff sim signoff/bauvco.toml top --corner tt``)
+     - 9.0 min CPU
    * - top at ss_cold, ss_hot and ff_hot (same command)
-     - 381 s, 384 s and 406 s CPU
-   * - det_mc, one sample at tt (``signoff sim`` of the detector's own configuration)
-     - about 22 s CPU
-   * - whole CI on a clean clone (``.ci/run``)
-     - 421 s wall, 42 min CPU
+     - 9.6, 8.6 and 6.9 min CPU
+   * - whole CI on a clean clone of c32f166 (``.ci/run``)
+     - 996 s wall

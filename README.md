@@ -1,6 +1,6 @@
 # bauvco
 
-bauvco is a 2.4 GHz complementary LC VCO hard macro for IHP SG13G2. It drives an off-core 2.0 nH differential coil, tunes across 2.400 to 2.4835 GHz with accumulation-mode varactors, and runs from 1.08 to 1.32 V over -40 to 85 C. At enable it calibrates its own tail current: a 5-bit successive-approximation search sets a binary-weighted NMOS tail DAC so that the differential peak amplitude at the tank is 0.80 V. A buffered LO and a divide-by-2 input stage follow the tank.
+bauvco is a 2.4 GHz complementary LC VCO hard macro for IHP SG13G2. It drives an off-core 2.0 nH differential coil, tunes across 2.400 to 2.4835 GHz with accumulation-mode varactors, and runs from 1.08 to 1.32 V over -40 to 85 C. At enable it calibrates its own tail current: a 5-bit successive-approximation search sets a binary-weighted NMOS tail DAC so that the differential peak amplitude at the tank is 0.80 V. A buffered LO with pin drivers and a divide-by-2 input stage follow the tank. With en low the macro draws leakage only.
 
 ## Block diagram
 
@@ -9,19 +9,19 @@ bauvco is a 2.4 GHz complementary LC VCO hard macro for IHP SG13G2. It drives an
                |
    +-----------+------------+     outp, outn to the off-core coil
    | vco_pair: PMOS pair     |
-   |   (DC cross-coupled),   |---+--> lo_buffer x2 (AC-coupled, self-biased) --> lo_p, lo_n
-   |   NMOS pair (cmim-      |   |                                   lo_p --> div2 --> div2_out
-   |   coupled, gates on vbn)|   +--> detector: peak followers (vrefn) --> vpk --+
-   | vco_varactor (vtune)    |               replica follower (vrefp) --> vrep -+--> comparator --> comp
+   |   (DC cross-coupled),   |---+--> lo_buffer x2 (AC-coupled, self-biased) --+--> lo_driver x2 --> lo_p, lo_n
+   |   NMOS pair (cmim-      |   |                                           +--> div2 (lo_p), dummy (lo_n) --> div2_out
+   |   coupled, gates on vbn)|   +--> detector: peak of outp (NMOS follower) and trough of outn (PMOS follower),
+   | vco_varactor (vtune)    |        each against a DC replica, averaged --> vpk, vrep --> comparator --> comp
    | vco_caps                |
    +-----------+------------+
-               | tail          nbias: replica pair NMOS on an rppd --> vbn
-   tail_dac (5 bit, 129 uA a unit) <-- code[4:0] <-- amp_cal (clk, en, comp) --> strobe, done, railed
+               | tail          nbias: replica pair fingers on an rppd --> vbn
+   tail_dac (31 binary units and a keep-alive unit) <-- b[4:0] <-- amp_cal (clk, en, comp) --> strobe, done, railed
                |
-              vss            iref (25 uA) biases tail_dac, nbias and the detector sinks
+              vss            iref (25 uA) biases tail_dac, nbias and the detector; en gates every path from vdd
 ```
 
-The macro's analog top is `ip/bauvco.sp`, with one block a file under `ip/`. Its digital pins are buffered by kit inverters. The search is `rtl/amp_cal.sv`, which the testbenches run in Icarus through ngspice's d_cosim.
+The analog top is `ip/bauvco.sp`, with one block a file under `ip/`. Its digital pins are buffered by kit inverters. The search is `rtl/amp_cal.sv`, which the testbenches run in Icarus through ngspice's d_cosim, connected to the analog top's b[4:0], strobe and comp pins. The core (vco_pair, vco_varactor, vco_caps and tail_dac) is drawn by `layout/core.py`, and every whole-circuit run simulates its extraction.
 
 ## Ports
 
@@ -31,50 +31,78 @@ The macro's analog top is `ip/bauvco.sp`, with one block a file under `ip/`. Its
 | outp, outn | analog | tank nodes, to the coil |
 | vtune | analog in | varactor wells, 0.1 to 1.1 V |
 | iref | analog in | 25 uA bias current into the macro |
-| vrefn, vrefp | analog in | detector bias and amplitude threshold (0.55 V and 0.842 V) |
-| en | digital in | rising edge starts a calibration, low turns the tail off |
+| vrefn | analog in | detector bias, 0.45 V |
+| vrefp | analog in | detector threshold, 0.856 V, set once at typical for a trip half a code step above 0.80 V |
+| en | digital in | high enables the macro, and a rising edge starts a calibration; low powers every block down |
 | clk | digital in | 50 MHz search clock |
-| lo_p, lo_n | digital out | buffered LO, rail to rail |
+| lo_p, lo_n | digital out | buffered LO, rail to rail, for a load of 50 fF each |
 | div2_out | digital out | divider input stage, half the tank frequency |
 | code[4:0], done, railed | digital out | calibrated code, search finished, search ended at code 0 or 31 |
 
+## Calibration and power-down
+
+When en rises, the search waits two clock cycles and then tries code 16 for eight cycles (160 ns), which gives the oscillator time to start from rest. Each further bit is tried for four cycles. The comparator is strobed in the last cycle of each trial, and the bit is kept if the amplitude reads below the trip. The search ends about 0.53 us after en with done high, and with railed high if it ended at code 0 or 31. Because the trip lies half a code step above 0.80 V, the result lands within about half a step of 0.80 V.
+
+With en low, the tail DAC's bit drivers and bias feed, nbias, the detector, the LO buffers and the dividers draw no current from vdd. The tail DAC's reference diode stays biased from the iref pin, whose current comes from outside the macro. A keep-alive unit of the tail DAC is on whenever en is high, so the tank's common mode sits near its working level before the first trial.
+
+## Layout
+
+![Drawn core](doc/core-layout.png)
+
+`layout/core.py` draws the core with the kit's PCells through KLayout's Python and assembles it with gdstk. The NMOS and PMOS pairs are common-centroid with dummies, the tail DAC's units sit in a common-centroid array with dummies, and the varactor bank is mirror-symmetric about the tank axis, so outp and outn see the same routing. The drawn core measures about 239 um by 145 um.
+
+Each drawn leaf (vco_pair, vco_caps, vco_varactor and tail_dac) and the assembled vco_core has its own configuration under `signoff/`, which runs DRC, LVS and one row on the cell's extraction. Magic extracts the capacitance. It does not extract the kit's varactor, so `layout/extract.py` puts the varactors back into Magic's netlist. It also merges the parallel fingers that Magic writes as separate devices into one device with ng fingers, the form that the kit's MOS wrapper expects from an extractor. The macro's benches simulate these netlists of vco_pair, tail_dac, vco_varactor and vco_core. `layout/rules.py` measures two kit rules that the decks leave to the designer, the latch-up tie distance (LU.b) and the space beside wide metal.
+
+Note that PSP gives a multi-finger device less capacitance than the same fingers as separate devices. With its devices off at ff_hot, the merged pair presents 267 fF of differential capacitance where Magic's split netlist presents 340 fF. In the tank bench at ff_hot this moves the lower band edge from 2.275 to 2.310 GHz, so the band would sit about 35 MHz lower if the split view were the right one. Which view is nearer to silicon has not been established. The configurations of the drawn cells themselves simulate Magic's split netlists.
+
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet). The whole-circuit and block figures are from the CI run `signoff run signoff/bauvco.toml` on a clean clone on 2026-12-23 (verdict SIGNOFF OPEN). The calibrated code and f_mid away from tt are printed by the same top bench but judged by no row.
+Every figure below is from the CI run of `.ci/run` on a clean clone of commit c32f166 on 2026-12-24 (`signoff run signoff/bauvco.toml`, verdict SIGNOFF OPEN, 996 s of wall time on 8 cores). The view column says what was simulated. "Extracted core" means that vco_pair, vco_varactor, vco_caps and tail_dac ran as the drawn core's extraction, with the routing between them, while the detector, comparator, nbias, LO path and pin buffers ran from their schematics. The calibrated code, f_mid away from tt and the common-mode second harmonic are printed by the top bench and judged by no row.
 
-| figure | limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-| calibrated code | | 13 | 11 | 16 | 16 |
-| amplitude, differential peak (V) | 0.65 to 0.95 | 0.776 | 0.691 | 0.853 | 0.875 |
-| f at vtune 0.6 V (GHz) | 2.400 to 2.4835 at tt | 2.4316 | 2.4982 | 2.5092 | 2.3695 |
-| lower band edge, f at vtune 0.1 V (GHz) | at most 2.400 | 2.342 | 2.376 | 2.384 | 2.297 |
-| upper band edge, f at vtune 1.1 V (GHz) | at least 2.4835 | 2.662 | 2.761 | 2.740 | 2.566 |
-| calibration settled (us after en) | at most 1.0 | 0.457 | 0.457 | 0.457 | 0.457 |
-| divider toggling (us after en) | at most 1.0 | 0.089 | 0.307 | 0.110 | 0.089 |
-| tank over divider frequency | 1.99 to 2.01 | 2.000 | 2.000 | 2.000 | 2.000 |
-| calibrated supply current (mA) | at most 5.0 at tt | 2.42 | | | |
-| supply pushing (MHz/V, stretch) | at most 20 | 276 | 386 | 345 | 192 |
-| detector trip amplitude (V) | 0.75 to 0.85 | 0.801 | 0.778 | 0.808 | 0.825 |
-| LO bias loop phase margin (deg) | at least 60 | 85.5 | 81.4 | 84.0 | 88.4 |
+| figure | view | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| calibrated code | extracted core | | 15 | 19 | 17 | 13 |
+| amplitude, differential peak (V) | extracted core | 0.72 to 0.88 | 0.807 | 0.806 | 0.810 | 0.779 |
+| largest strobe error over the trials (mV) | extracted core | at most 10 | 0.37 | 0.16 | 2.06 | 0.17 |
+| amplitude at 2.400 GHz (V) | extracted core | 0.65 to 0.95 | 0.799 | 0.774 | 0.776 | 0.799 |
+| amplitude at 2.4835 GHz (V) | extracted core | 0.65 to 0.95 | 0.832 | 0.806 | 0.805 | 0.839 |
+| amplitude after the supply moves (V) | extracted core | 0.65 to 0.95 | 0.852 (1.32 V) | 0.931 (1.32 V) | 0.928 (1.32 V) | 0.710 (1.08 V) |
+| f at vtune 0.6 V (GHz) | extracted core | 2.400 to 2.4835 at tt | 2.4181 | 2.4816 | 2.4961 | 2.3609 |
+| f at vtune 0.1 V (GHz) | extracted core | at most 2.400 | 2.3275 | 2.3547 | 2.3744 | 2.2941 |
+| f at vtune 1.1 V (GHz) | extracted core | at least 2.4835 | 2.6505 | 2.7378 | 2.7287 | 2.5545 |
+| calibration settled (us after en) | extracted core | at most 1.0 | 0.527 | 0.527 | 0.527 | 0.527 |
+| divider toggling (us after en) | extracted core | at most 1.0 | 0.055 | 0.085 | 0.062 | 0.371 |
+| calibrated supply current (mA) | extracted core | at most 5.0 at tt | 4.04 | 3.66 | 3.86 | 4.35 |
+| tank common-mode second harmonic (mV) | extracted core | | 14.2 | 32.0 | 21.5 | 51.1 |
+| supply pushing (MHz/V, stretch) | extracted core | at most 20 | 228 | 324 | 288 | 238 |
+| supply current with en low (uA) | extracted core | at most 5 | 0.15 | 0.11 | 0.17 | 0.71 |
+| tank Rp at vtune 0.1 V (ohm) | extracted leaves | at least 230 | 264 | 272 | 281 | 257 |
+| tank Q at vtune 0.1 V | extracted leaves | at least 7.5 | 8.85 | 9.01 | 9.20 | 8.76 |
+| 2 (Vcm - V(tail)) at code 31 (V) | extracted pair and DAC | at least 0.65 | 0.925 | 0.592 | 0.670 | 1.299 |
+| DAC full-scale change for V(tail) +-30 mV (%) | extracted pair and DAC | at most 10 | 5.8 | 6.7 | 8.5 | 5.4 |
+| DAC full scale (mA) | extracted DAC | | 3.50 | 2.82 | 3.34 | 4.05 |
+| worst DAC code step settling (ns) | extracted DAC | at most 10 | 4.36 | 3.78 | 2.82 | 5.80 |
+| detector trip amplitude (V) | schematic | 0.75 to 0.85 | 0.823 | 0.815 | 0.815 | 0.830 |
+| trip shift for a 40 mV common-mode second harmonic (mV) | schematic | at most 15 | 6.1 | 5.2 | 6.1 | 8.9 |
+| comparator offset (mV) | schematic | -4 to 4 | 0.45 | 2.56 | 0.25 | 0.37 |
+| LO bias loop phase margin (deg) | schematic | at least 60 | 81.4 | 79.4 | 82.1 | 83.7 |
 
-The detector's trip amplitude has a sigma of 10.4 mV over the 40-sample mismatch run at tt (limit 25 mV). The pushing stretch row is missed, because the tank common mode follows the supply. The phase-noise estimate, the Verilog-A model, the search's own bench and flow, and the drawn core are not built yet; `signoff/pending` lists them with every other open item.
+The mismatch rows ran on fixed seeds in the same CI run. The detector's trip amplitude has a sigma of 8.7 mV over 40 samples at tt (limit 25 mV). The smallest tail DAC code step over 20 samples at tt is 0.935 LSB, so every step is positive. The lowest V(tail) over 20 samples of nbias is 0.137 V at ss_cold (limit 0.12 V).
 
-The top bench took 395 s of CPU at tt (`signoff sim signoff/bauvco.toml top --corner tt`, 0.74 us of transient). The whole CI run took 421 s of wall time and 42 minutes of CPU on 8 cores.
+Every row with a bench is met at every corner except pair_voltage_limit at ss_cold, a static proxy that stands in `signoff/pending` with four recorded attempts, while the whole circuit calibrates to 0.806 V there. The pushing stretch row is missed, because the tank common mode follows the supply. The phase-noise estimate, the Verilog-A model and the search's own bench and flow are not built yet. `signoff/pending` lists them with every other open item, including the comparator's miss at the ss_cold_bcs crossing (`doc/crossings.md`).
+
+The top bench takes 9.0 minutes of CPU at tt on the extracted core (`signoff sim signoff/bauvco.toml top --corner tt`, 0.905 us of transient). Its frequencies read about 4 MHz low against a 5 ps step ceiling.
 
 ## Running it
 
-You need ngspice 45 with d_cosim and the Icarus library, Icarus Verilog, Python 3 with NumPy and pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run whose last line reads SIGNOFF PASS is signed off.
+You need ngspice 45 with d_cosim and the Icarus library, Icarus Verilog, Magic, KLayout, Python 3 with NumPy and pytest, gdstk and the klayout module in `$PYTHON_EXE`, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run whose last line reads SIGNOFF PASS is signed off.
 
-To run the whole circuit at typical, printing the calibrated code, amplitude and frequency:
+| command | what it does |
+|---|---|
+| `make layout` | draws the core and its leaf cells into `build/gds` and checks the project's own layout rules |
+| `make layout-netlist` | writes the extracted netlists that the whole-circuit runs simulate |
+| `make top` | runs the whole circuit at tt on the extracted core (about 10 minutes) and prints its figures |
+| `make crossings` | runs each block's shortest bench at four crossings of the ranges, outside CI (see `doc/crossings.md`) |
+| `make test` | runs pytest on the measurement and layout-rule scripts, then `signoff run` on each configuration in `signoff/` |
 
-```
-make top
-```
-
-To run the tests (pytest on the measurement code, then `signoff run` on each configuration in `signoff/`):
-
-```
-make test
-```
-
-`.ci/run` installs what CI needs and calls `make test`. Items that are not met or not built yet are listed in `signoff/pending`, and `doc/design_review.rst` holds the design review's cases. Design failures and their fixes are noted under `doc/notes/`.
+`.ci/run` installs what CI needs and calls `make test`. Items that are not met or not built yet are listed in `signoff/pending`, which CI prints. `doc/design_review.rst` holds the design review's cases, and design failures with their fixes are noted under `doc/notes/`.
