@@ -6,7 +6,7 @@ bauvco idle current
 
 * macro with en low and every logic pin low
 * At ss_cold no operating point of the whole macro converges, so the supply
-* rises from rest and the current is read once every node has settled.
+* rises from rest and the current is read from the transient.
 vsupply vdd 0 pwl(0 0 1n {vdd})
 vtune_src vtune 0 0.6
 xcoil outp outn coil
@@ -33,7 +33,8 @@ tran 0.1n 3u 0 20n uic
 meas tran early_a avg i(vsupply) from=2u to=2.5u
 meas tran idle_a avg i(vsupply) from=2.5u to=3u
 meas tran vbn_v find v(xdut.vbn) at=3u
-meas tran vcm_v find v(outp) at=3u
+let common = (v(outp) + v(outn)) / 2
+meas tran vcm_v find common at=3u
 let idle_ua = -idle_a * 1e6
 let drift_ua = (early_a - idle_a) * 1e6
 print idle_ua drift_ua vbn_v vcm_v

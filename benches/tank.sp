@@ -49,7 +49,6 @@ rholdn outn pairoff 1meg
 * Differential test current
 itest outn outp dc 0 ac 1
 
-
 .control
 * Set the kit's well diode to TLEVC = 1, because the default law
 * gives it a negative junction potential above about 52 C.
@@ -67,7 +66,8 @@ altermod xvar.xv9:dsubw tlevc = 1
 * The operating point of the biased copy with the tank under test failed at
 * ff_hot and ss_hot, and ngspice's transient fallback then ran past the time-out.
 tran 1n 1u 0 10n uic
-meas tran vcm find v(biasp) at=1u
+let common = (v(biasp) + v(biasn)) / 2
+meas tran vcm find common at=1u
 set vcm = $&vcm
 alter vpairoff dc = $vcm
 

@@ -49,11 +49,11 @@ With en low, the tail DAC's bit drivers and bias feed, nbias, the detector, the 
 
 ![Drawn core](doc/core-layout.png)
 
-`layout/core.py` draws the core with the kit's PCells through KLayout's Python and assembles it with gdstk. The NMOS and PMOS pairs are common-centroid with dummies, the tail DAC's units sit in a common-centroid array with dummies, and the varactor bank is mirror-symmetric about the tank axis, so outp and outn see the same routing. The drawn core measures about 239 um by 145 um.
+`layout/core.py` draws the core with the kit's PCells through KLayout's Python and assembles it with gdstk. The NMOS and PMOS pairs are common-centroid with dummies, the tail DAC's units sit in a common-centroid array with dummies, and the varactor bank is mirror-symmetric about the tank axis, so outp and outn see the same routing. The drawn core measures about 239 um by 145 um (bounding box of `build/gds/vco_core.gds` from `make layout` at c32f166).
 
 Each drawn leaf (vco_pair, vco_caps, vco_varactor and tail_dac) and the assembled vco_core has its own configuration under `signoff/`, which runs DRC, LVS and one row on the cell's extraction. Magic extracts the capacitance. It does not extract the kit's varactor, so `layout/extract.py` puts the varactors back into Magic's netlist. It also merges the parallel fingers that Magic writes as separate devices into one device with ng fingers, the form that the kit's MOS wrapper expects from an extractor. The macro's benches simulate these netlists of vco_pair, tail_dac, vco_varactor and vco_core. `layout/rules.py` measures two kit rules that the decks leave to the designer, the latch-up tie distance (LU.b) and the space beside wide metal.
 
-Note that PSP gives a multi-finger device less capacitance than the same fingers as separate devices. With its devices off at ff_hot, the merged pair presents 267 fF of differential capacitance where Magic's split netlist presents 340 fF. In the tank bench at ff_hot this moves the lower band edge from 2.275 to 2.310 GHz, so the band would sit about 35 MHz lower if the split view were the right one. Which view is nearer to silicon has not been established. The configurations of the drawn cells themselves simulate Magic's split netlists.
+Note that PSP gives a multi-finger device less capacitance than the same fingers as separate devices. With its devices off at ff_hot, the merged pair presents 267 fF of differential capacitance where Magic's split netlist presents 340 fF (AC runs of the extracted pair alone on 2026-12-24, recorded in the note "Merged fingers read less capacitance"). In the tank bench at ff_hot (`signoff sim signoff/bauvco.toml tank --corner ff_hot`, before and after the merge, 2026-12-24) this moves the lower band edge from 2.275 to 2.310 GHz, so the band would sit about 35 MHz lower if the split view were the right one. Which view is nearer to silicon has not been established. The configurations of the drawn cells themselves simulate Magic's split netlists.
 
 ## Results
 
@@ -91,7 +91,7 @@ The mismatch rows ran on fixed seeds in the same CI run. The detector's trip amp
 
 Every row with a bench is met at every corner except pair_voltage_limit at ss_cold, a static proxy that stands in `signoff/pending` with four recorded attempts, while the whole circuit calibrates to 0.806 V there. The pushing stretch row is missed, because the tank common mode follows the supply. The phase-noise estimate, the Verilog-A model and the search's own bench and flow are not built yet. `signoff/pending` lists them with every other open item, including the comparator's miss at the ss_cold_bcs crossing (`doc/crossings.md`).
 
-The top bench takes 9.0 minutes of CPU at tt on the extracted core (`signoff sim signoff/bauvco.toml top --corner tt`, 0.905 us of transient). Its frequencies read about 4 MHz low against a 5 ps step ceiling.
+The top bench takes 9.0 minutes of CPU at tt on the extracted core (`signoff sim signoff/bauvco.toml top --corner tt`, 0.905 us of transient). Its frequencies read 3 to 5 MHz low against a 5 ps step ceiling (top at tt at both ceilings, 2026-12-24, in the note "Top bench overran its time-out").
 
 ## Running it
 
