@@ -174,3 +174,5 @@ The figures below were measured on an 8-core machine on 2026-12-24.
      - 9.6, 8.6 and 6.9 min CPU
    * - whole CI on a clean clone of c32f166 (``.ci/run``)
      - 996 s wall
+   * - whole CI on a clean clone of 0294ef7 (``.ci/run``)
+     - 909 s wall

@@ -57,7 +57,7 @@ Note that PSP gives a multi-finger device less capacitance than the same fingers
 
 ## Results
 
-Every figure below is from the CI run of `.ci/run` on a clean clone of commit c32f166 on 2026-12-24 (`signoff run signoff/bauvco.toml`, verdict SIGNOFF OPEN, 996 s of wall time on 8 cores). The view column says what was simulated. "Extracted core" means that vco_pair, vco_varactor, vco_caps and tail_dac ran as the drawn core's extraction, with the routing between them, while the detector, comparator, nbias, LO path and pin buffers ran from their schematics. The calibrated code, f_mid away from tt and the common-mode second harmonic are printed by the top bench and judged by no row.
+Every figure below is from the CI run of `.ci/run` on a clean clone of commit 0294ef7 on 2026-12-24 (`signoff run signoff/bauvco.toml`, verdict SIGNOFF OPEN, 909 s of wall time on 8 cores). The earlier CI run of c32f166 gave the same figures. The view column says what was simulated. "Extracted core" means that vco_pair, vco_varactor, vco_caps and tail_dac ran as the drawn core's extraction, with the routing between them, while the detector, comparator, nbias, LO path and pin buffers ran from their schematics. The calibrated code, f_mid away from tt and the common-mode second harmonic are printed by the top bench and judged by no row.
 
 | figure | view | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
