@@ -5,9 +5,9 @@ BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl fixtures test pytest signoff top crossings clean
+.PHONY: all rtl model fixtures test pytest signoff top crossings clean
 
-all: rtl fixtures layout-netlist
+all: rtl fixtures model layout-netlist
 
 # compile the search for the co-simulation
 rtl: $(BUILD)/rtl/amp_cal_cosim.vvp
@@ -15,6 +15,13 @@ rtl: $(BUILD)/rtl/amp_cal_cosim.vvp
 $(BUILD)/rtl/amp_cal_cosim.vvp: rtl/amp_cal.sv rtl/amp_cal_cosim.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $^
+
+# compile the behavioural model for ngspice
+model: $(BUILD)/model/bauvco.osdi
+
+$(BUILD)/model/bauvco.osdi: model/bauvco.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 # write the generated bench fixtures
 fixtures: $(BUILD)/fixtures/seed.sp

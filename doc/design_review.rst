@@ -40,8 +40,8 @@ The plan was reviewed before design work began, by reading and hand calculation,
    * - R6
      - Near the oscillation threshold (4/pi) I Rp overstates the amplitude, so the model misses the transistors by a ratio of 1.3 to 2.3.
      - Medium
-     - The model is to solve the describing-function balance Gm(A) Rp = 1 with Gm(A) from DC sweeps of the pair. The model is not built yet.
-     - model_amplitude, listed as pending.
+     - model/bauvco.va solves the describing-function balance, with (4/pi) I Rp and a clip at the voltage limit as its large-signal limits. DC sweeps of the pair could not give Gm(A), because the PMOS pair draws its peaks from the tank's common-mode capacitance (note "Amplitude above (4/pi) I Rp"), so its parameters come from a sine drive of the pair, DAC and tank capacitors at seven codes. The staircase dwells 60 ns on each code below 8.
+     - model_amp row model_amplitude.
    * - R7
      - Long transients at four corners overrun the CI aim of 30 minutes.
      - Medium
@@ -176,3 +176,9 @@ The figures below were measured on an 8-core machine on 2026-12-24.
      - 996 s wall
    * - whole CI on a clean clone of 0294ef7 (``.ci/run``)
      - 909 s wall
+   * - pn_est at tt, ss_cold, ss_hot and ff_hot (``signoff sim``, before the bench landed)
+     - 268, 271, 259 and 324 s CPU
+   * - model_amp at tt and ss_cold (``signoff sim``, sine drive over 60 ns at every code)
+     - 4.1 and 4.3 min CPU
+   * - sar_tb and sar_flow (``signoff sim``)
+     - 1.3 s and 56 s CPU

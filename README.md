@@ -95,13 +95,17 @@ The top bench takes 9.0 minutes of CPU at tt on the extracted core (`signoff sim
 
 ## Running it
 
-You need ngspice 45 with d_cosim and the Icarus library, Icarus Verilog, Magic, KLayout, Python 3 with NumPy and pytest, gdstk and the klayout module in `$PYTHON_EXE`, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run whose last line reads SIGNOFF PASS is signed off.
+You need ngspice 45 with d_cosim and the Icarus library, Icarus Verilog, OpenVAF, Magic, KLayout, OpenROAD with Yosys and OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with NumPy and pytest, gdstk and the klayout module in `$PYTHON_EXE`, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run whose last line reads SIGNOFF PASS is signed off. The datasheet's plots also need matplotlib.
 
 | command | what it does |
 |---|---|
 | `make layout` | draws the core and its leaf cells into `build/gds` and checks the project's own layout rules |
 | `make layout-netlist` | writes the extracted netlists that the whole-circuit runs simulate |
+| `make model` | compiles the Verilog-A model into `build/model/bauvco.osdi` |
 | `make top` | runs the whole circuit at tt on the extracted core (about 10 minutes) and prints its figures |
+| `bash scripts/sar_tb.sh` | runs the search's testbench and reset test in Icarus |
+| `bash scripts/sar_flow.sh` | takes the search through the stock OpenROAD flow and prints its slack and violations |
+| `python3 scripts/plots.py RUN LABEL` | draws the datasheet's plots from the output folder of a sign-off run |
 | `make crossings` | runs each block's shortest bench at four crossings of the ranges, outside CI (see `doc/crossings.md`) |
 | `make test` | runs pytest on the measurement and layout-rule scripts, then `signoff run` on each configuration in `signoff/` |
 
