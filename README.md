@@ -45,6 +45,14 @@ When en rises, the search waits two clock cycles and then tries code 16 for eigh
 
 With en low, the tail DAC's bit drivers and bias feed, nbias, the detector, the LO buffers and the dividers draw no current from vdd. The tail DAC's reference diode stays biased from the iref pin, whose current comes from outside the macro. A keep-alive unit of the tail DAC is on whenever en is high, so the tank's common mode sits near its working level before the first trial.
 
+## Model, phase noise and search logic
+
+`model/bauvco.va` is a Verilog-A model of the macro for system simulation. It gives the frequency against vtune and the differential peak amplitude against code, A = (4/pi) I Rp scaled by the pair's current gain, with a describing-function onset and a soft clip at the voltage limit. The bench model_amp fits its parameters at each corner from operating points of the tail DAC, an AC run of the tank and a sine drive of the pair at seven codes, then compares it with the extracted core stepped through every code. The datasheet (`doc/datasheet.md`) explains how to use it.
+
+The phase noise is an estimate, because ngspice has no periodic noise analysis. The bench pn_est finds the calibrated code again by replaying the search on transistors, then evaluates Leeson's formula with Rael's noise factor from Q and Rp (AC), the amplitude (transient), and gamma and the tail's g_do (noise and operating-point runs). Flicker noise of the pair is not included.
+
+The search has its own testbench, `benches/sar_tb.sv`, which runs in Icarus around the amplitude model and covers every target code, both railed ends, en dropped during a search and the clock stopped after done. `benches/sar_reset.sv` checks that no output is unknown after reset. `scripts/sar_flow.sh` takes `rtl/amp_cal.sv` through the stock OpenROAD flow for ihp-sg13g2 (`flow/amp_cal/`) and times the routed block at the slow and fast corners with a 5% derate.
+
 ## Layout
 
 ![Drawn core](doc/core-layout.png)
@@ -57,7 +65,7 @@ Note that PSP gives a multi-finger device less capacitance than the same fingers
 
 ## Results
 
-Every figure below is from the CI run of `.ci/run` on a clean clone of commit 0294ef7 on 2026-12-24 (`signoff run signoff/bauvco.toml`, verdict SIGNOFF OPEN, 909 s of wall time on 8 cores). The earlier CI run of c32f166 gave the same figures. The view column says what was simulated. "Extracted core" means that vco_pair, vco_varactor, vco_caps and tail_dac ran as the drawn core's extraction, with the routing between them, while the detector, comparator, nbias, LO path and pin buffers ran from their schematics. The calibrated code, f_mid away from tt and the common-mode second harmonic are printed by the top bench and judged by no row.
+Every figure below is from the run of `.ci/run` on a clean clone of commit eca452f on 2026-12-24 (`signoff run signoff/bauvco.toml`, 897 s for its rows on 8 cores). Its verdict was SIGNOFF FAIL, only because the model_amplitude miss at ss_cold was not yet in `signoff/pending`. The figures of the rows that the CI runs of c32f166 and 0294ef7 already had are unchanged. The view column says what was simulated. "Extracted core" means that vco_pair, vco_varactor, vco_caps and tail_dac ran as the drawn core's extraction, with the routing between them, while the detector, comparator, nbias, LO path and pin buffers ran from their schematics. The calibrated code, f_mid away from tt and the common-mode second harmonic are printed by the top bench and judged by no row.
 
 | figure | view | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
@@ -76,6 +84,8 @@ Every figure below is from the CI run of `.ci/run` on a clean clone of commit 02
 | tank common-mode second harmonic (mV) | extracted core | | 14.2 | 32.0 | 21.5 | 51.1 |
 | supply pushing (MHz/V, stretch) | extracted core | at most 20 | 228 | 324 | 288 | 238 |
 | supply current with en low (uA) | extracted core | at most 5 | 0.15 | 0.11 | 0.17 | 0.71 |
+| phase noise at 1 MHz, estimate (dBc/Hz) | extracted core | at most -112 (stretch -118) | -119.8 | -118.9 | -118.9 | -120.1 |
+| model amplitude error over max(10%, 30 mV), worst code | model against extracted core | at most 1 | 0.42 | 1.65 | 0.76 | 0.17 |
 | tank Rp at vtune 0.1 V (ohm) | extracted leaves | at least 230 | 264 | 272 | 281 | 257 |
 | tank Q at vtune 0.1 V | extracted leaves | at least 7.5 | 8.85 | 9.01 | 9.20 | 8.76 |
 | 2 (Vcm - V(tail)) at code 31 (V) | extracted pair and DAC | at least 0.65 | 0.925 | 0.592 | 0.670 | 1.299 |
@@ -89,7 +99,7 @@ Every figure below is from the CI run of `.ci/run` on a clean clone of commit 02
 
 The mismatch rows ran on fixed seeds in the same CI run. The detector's trip amplitude has a sigma of 8.7 mV over 40 samples at tt (limit 25 mV). The smallest tail DAC code step over 20 samples at tt is 0.935 LSB, so every step is positive. The lowest V(tail) over 20 samples of nbias is 0.137 V at ss_cold (limit 0.12 V).
 
-Every row with a bench is met at every corner except pair_voltage_limit at ss_cold, a static proxy that stands in `signoff/pending` with four recorded attempts, while the whole circuit calibrates to 0.806 V there. The pushing stretch row is missed, because the tank common mode follows the supply. The phase-noise estimate, the Verilog-A model and the search's own bench and flow are not built yet. `signoff/pending` lists them with every other open item, including the comparator's miss at the ss_cold_bcs crossing (`doc/crossings.md`).
+Every row is met at every corner except model_amplitude and pair_voltage_limit at ss_cold. pair_voltage_limit is a static proxy that stands in `signoff/pending` with four recorded attempts, while the whole circuit calibrates to 0.806 V there. model_amplitude misses at ss_cold at code 2, the code at the edge of oscillation (model 0.063 V, core 0.014 V), and stands in `signoff/pending` with its three recorded attempts. The pushing stretch row is missed, because the tank common mode follows the supply. The search's testbench gives no failure and no unknown output after reset, and the routed search logic has 0.865 ns of setup slack and 0.112 ns of hold slack over the slow and fast corners with a 5% derate, with no route violation. `signoff/pending` lists every open item, including the comparator's miss at the ss_cold_bcs crossing (`doc/crossings.md`). The datasheet is `doc/datasheet.md`.
 
 The top bench takes 9.0 minutes of CPU at tt on the extracted core (`signoff sim signoff/bauvco.toml top --corner tt`, 0.905 us of transient). Its frequencies read 3 to 5 MHz low against a 5 ps step ceiling (top at tt at both ceilings, 2026-12-24, in the note "Top bench overran its time-out").
 
