@@ -40,8 +40,8 @@ The plan was reviewed before design work began, by reading and hand calculation,
    * - R6
      - Near the oscillation threshold (4/pi) I Rp overstates the amplitude, so the model misses the transistors by a ratio of 1.3 to 2.3.
      - Medium
-     - model/bauvco.va solves the describing-function balance, with (4/pi) I Rp and a clip at the voltage limit as its large-signal limits. DC sweeps of the pair could not give Gm(A), because the PMOS pair draws its peaks from the tank's common-mode capacitance (note "Amplitude above (4/pi) I Rp"), so its parameters come from a sine drive of the pair, DAC and tank capacitors at seven codes. The staircase dwells 60 ns on each code below 8.
-     - model_amp row model_amplitude.
+     - model/bauvco.va solves the describing-function balance, with (4/pi) I Rp and a clip at the voltage limit as its large-signal limits. DC sweeps of the pair could not give Gm(A), because the PMOS pair draws its peaks from the tank's common-mode capacitance (note "Amplitude above (4/pi) I Rp"), so its parameters come from a sine drive of the pair, DAC and tank capacitors at seven codes. The staircase dwells 60 ns on each code below 8, and the drive grows over 150 ns at the codes near onset.
+     - model_amp row model_amplitude, met at tt, ss_hot and ff_hot and missed at ss_cold at code 2 (in signoff/pending).
    * - R7
      - Long transients at four corners overrun the CI aim of 30 minutes.
      - Medium
@@ -180,5 +180,7 @@ The figures below were measured on an 8-core machine on 2026-12-24.
      - 268, 271, 259 and 324 s CPU
    * - model_amp at tt and ss_cold (``signoff sim``, sine drive over 60 ns at every code)
      - 4.1 and 4.3 min CPU
+   * - model_amp at ff_hot (``signoff sim``, drive over 150 ns near onset)
+     - 6.5 min CPU
    * - sar_tb and sar_flow (``signoff sim``)
      - 1.3 s and 56 s CPU
