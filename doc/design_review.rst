@@ -184,3 +184,5 @@ The figures below were measured on an 8-core machine on 2026-12-24.
      - 6.5 min CPU
    * - sar_tb and sar_flow (``signoff sim``)
      - 1.3 s and 56 s CPU
+   * - whole CI on a clean clone of e33c2d8 (``.ci/run``), with pn_est, model_amp, sar_tb, sar_flow and four planted faults
+     - 1395 s wall

@@ -65,7 +65,7 @@ Note that PSP gives a multi-finger device less capacitance than the same fingers
 
 ## Results
 
-Every figure below is from the run of `.ci/run` on a clean clone of commit eca452f on 2026-12-24 (`signoff run signoff/bauvco.toml`, 897 s for its rows on 8 cores). Its verdict was SIGNOFF FAIL, only because the model_amplitude miss at ss_cold was not yet in `signoff/pending`. The figures of the rows that the CI runs of c32f166 and 0294ef7 already had are unchanged. The view column says what was simulated. "Extracted core" means that vco_pair, vco_varactor, vco_caps and tail_dac ran as the drawn core's extraction, with the routing between them, while the detector, comparator, nbias, LO path and pin buffers ran from their schematics. The calibrated code, f_mid away from tt and the common-mode second harmonic are printed by the top bench and judged by no row.
+Every figure below is from the run of `.ci/run` on a clean clone of commit eca452f on 2026-12-24 (`signoff run signoff/bauvco.toml`, 897 s for its rows on 8 cores). Its verdict was SIGNOFF FAIL, only because the model_amplitude miss at ss_cold was not yet in `signoff/pending`. The CI run of e33c2d8, which differs only in `signoff/pending`, the planted faults and the documents, gave the same figures, SIGNOFF OPEN with every failure on the pending list, and exit 0 after 1395 s of wall time on 8 cores. The figures of the rows that the CI runs of c32f166 and 0294ef7 already had are unchanged. The view column says what was simulated. "Extracted core" means that vco_pair, vco_varactor, vco_caps and tail_dac ran as the drawn core's extraction, with the routing between them, while the detector, comparator, nbias, LO path and pin buffers ran from their schematics. The calibrated code, f_mid away from tt and the common-mode second harmonic are printed by the top bench and judged by no row.
 
 | figure | view | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|

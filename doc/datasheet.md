@@ -38,7 +38,7 @@ With en low, every path from vdd is off and the macro draws leakage only. The ta
 
 ## Performance
 
-Every figure below comes from the run of `.ci/run` on a clean clone of commit eca452f on 2026-12-24 (`signoff run signoff/bauvco.toml`). The view column says what was simulated. "Extracted core" means the drawn core's extraction (pair, varactors, fixed capacitors and tail DAC with their routing) with every other block from its schematic. "Model" is the Verilog-A model with that corner's parameters.
+Every figure below comes from the run of `.ci/run` on a clean clone of commit eca452f on 2026-12-24 (`signoff run signoff/bauvco.toml`). The CI run of e33c2d8 gave the same figures. The view column says what was simulated. "Extracted core" means the drawn core's extraction (pair, varactors, fixed capacitors and tail DAC with their routing) with every other block from its schematic. "Model" is the Verilog-A model with that corner's parameters.
 
 | figure | view | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
