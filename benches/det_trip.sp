@@ -4,6 +4,9 @@ Detector trip amplitude
 .param amp_v = 0.8
 .param harmonic_v = 0
 .param harmonic_deg = 0
+.param strobe_at = 70n
+.csparam strobe_at = {strobe_at}
+.csparam run_stop = {strobe_at + 8n}
 
 * The tank common mode is vdd less the PMOS pair's source-gate voltage at the calibrated current,
 * about 0.6 V at tt. The coupling capacitors block it, so vdd - 0.6 V stands in at every corner.
@@ -39,7 +42,7 @@ xcmp vpk vrep clk q qb vdd 0 comparator
 
 * Strobe through a kit inverter
 * The strobe rises 70 ns after the tone starts, as the search strobes 70 ns after each trial.
-vstrobe strobe 0 pulse({vdd} 0 70n 50p 50p 20n 40n)
+vstrobe strobe 0 pulse({vdd} 0 {strobe_at} 50p 50p 20n 40n)
 rstrobe strobe strobe_in 50
 xclk clk strobe_in vdd 0 sg13g2_inv_1
 
@@ -75,11 +78,11 @@ while case < 3
     let amp = (lo + hi) / 2
     alterparam amp_v = $&amp
     reset
-    tran 5p 78n 0 20p
-    meas tran qlevel find v(q) at=78n
-    meas tran qblevel find v(qb) at=78n
+    tran 5p $&run_stop 0 20p
+    meas tran qlevel find v(q) at=$&run_stop
+    meas tran qblevel find v(qb) at=$&run_stop
     let difference = v(vpk) - v(vrep)
-    meas tran margin find difference at=70n
+    meas tran margin find difference at=$&strobe_at
     set run = $curplot
     if qlevel > qblevel
       echo trial $&trial amplitude $&amp V above, vpk - vrep $&margin V

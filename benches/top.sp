@@ -5,16 +5,19 @@ bauvco top bench
 .include $ROOT/ip/vco_core.sp
 .include $ROOT/ip/bauvco.sp
 
-* step the supply toward the middle of its range, then move it to the far end
+* step the supply toward the middle of its range and back, then move it to the far end
 .param supply_step = {vdd > 1.25 ? -0.05 : 0.05}
 .param supply_far = {vdd > 1.25 ? 1.08 : 1.32}
 
 * supply and tuning with their source impedances
 * The run starts from a powered-down macro, because at ss_cold no operating
 * point of the whole circuit converges. The supply rises in the first nanosecond.
-vsupply vdd_gen 0 pwl(0 0 1n {vdd} 805n {vdd} 806n {vdd + supply_step} 850n {vdd + supply_step} 860n {supply_far})
+* The supply steps while vtune has been held since calibration, so the pushing
+* windows carry no tuning transient.
+vsupply vdd_gen 0 pwl(0 0 1n {vdd} 600n {vdd} 601n {vdd + supply_step} 650n {vdd + supply_step} 651n {vdd}
++ 905n {vdd} 906n {supply_far})
 rsupply vdd_gen vdd 0.2
-vtune_src vtune_gen 0 pwl(0 0.6 600n 0.6 605n 0.1 650n 0.1 655n 0.35 700n 0.35 705n 0.85 750n 0.85 755n 1.1 800n 1.1 805n 0.6)
+vtune_src vtune_gen 0 pwl(0 0.6 700n 0.6 705n 0.1 750n 0.1 755n 0.35 800n 0.35 805n 0.85 850n 0.85 855n 1.1 900n 1.1 905n 0.6)
 rtune vtune_gen vtune 1k
 
 * coil and references
@@ -74,8 +77,8 @@ foreach index 1 2 3 4 5 6 7 8 9
   altermod xdut.xcore.xvaractor_xv$index:dsubw tlevc = 1
 end
 
-save outp outn div2_out vtune_gen vdd_gen vdd en strobe done railed code4 code3 code2 code1 code0 xseed.gate vsupply#branch
-tran 2p 905.0013n 0 10p uic
-write top.raw outp outn div2_out vtune_gen vdd_gen vdd en strobe done railed code4 code3 code2 code1 code0 xseed.gate vsupply#branch
+save outp outn xdut.vpk xdut.vrep div2_out vtune_gen vdd_gen vdd en strobe done railed code4 code3 code2 code1 code0 vsupply#branch
+tran 2p 955.0013n 0 10p uic
+write top.raw outp outn xdut.vpk xdut.vrep div2_out vtune_gen vdd_gen vdd en strobe done railed code4 code3 code2 code1 code0 vsupply#branch
 .endc
 .end

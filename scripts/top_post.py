@@ -12,13 +12,18 @@ import vcomeasure as vm  # noqa: E402
 CODE_BITS = ["v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)"]
 SETTLE_MARGIN = 2e-9
 STEADY_SKIP = 20e-9
+PUSH_SKIP = 30e-9
 HOLD_SPAN = 40e-9
 SUPPLY_UP = 10e-9
 STROBE_SPAN = 2e-9
 SETTLE_SPACING = 4e-9
+INPUT_SPACING = 8e-9
 CODE_GLITCH = 0.2e-9
 TRIALS = 5
 TUNE_PLATEAUS = 5
+SUPPLY_PLATEAUS = 4
+START_BAND = 0.02
+DIVIDER_TOLERANCE = 0.1
 BAND_EDGES_HZ = {"low": 2.400e9, "high": 2.4835e9}
 
 
@@ -50,16 +55,39 @@ def code_trace(waves, supply):
     return code
 
 
+def steady_spans(time, wave):
+    return [span for span in vm.plateaus(time, wave, 2e-3) if span[1] - span[0] > 30e-9]
+
+
 def tune_windows(time, vtune):
-    """Steady windows of the vtune staircase, in order: the hold, the tuning plateaus, the supply steps."""
-    spans = [span for span in vm.plateaus(time, vtune, 2e-3) if span[1] - span[0] > 30e-9]
+    """Steady windows of the vtune staircase, in order: the hold, the tuning plateaus, the return to the hold level."""
+    spans = steady_spans(time, vtune)
     if len(spans) != TUNE_PLATEAUS + 1:
         raise vm.MeasureError(f"expected {TUNE_PLATEAUS + 1} vtune plateaus, found {len(spans)}")
     return spans
 
 
-def trial_errors(time, diff, code, strobe_edges, t_done):
-    """Amplitude at each trial's strobe against the level that its envelope settles to."""
+def supply_windows(time, supply):
+    """Steady windows of the supply: nominal, stepped, nominal again through the tuning steps, far end."""
+    spans = steady_spans(time, supply)
+    if len(spans) != SUPPLY_PLATEAUS:
+        raise vm.MeasureError(f"expected {SUPPLY_PLATEAUS} supply plateaus, found {len(spans)}")
+    return spans
+
+
+def settled_mean(times, values, stop, spacing, span):
+    """Level that a quantity settles to, from three equally spaced window means ending at stop."""
+    ends = [stop - (2 - index) * spacing for index in range(3)]
+    levels = [vm.envelope_mean(times, values, end - span, end) for end in ends]
+    return vm.settled_level(*levels)
+
+
+def search_trials(time, diff, inputs, code, strobe_edges, t_done):
+    """Each trial's code, decision, and amplitude and comparator input at its strobe and settled.
+
+    The comparator input is vpk - vrep, the difference that the strobe decides on. Its settled
+    value comes from the windows before the strobe, because the strobe kicks the inputs.
+    """
     changes = time[np.nonzero(np.diff(code))[0] + 1]
     first = time[np.argmax(code > 0)]
     starts = [first] + [moment for moment in changes if first < moment < t_done - 1e-9]
@@ -67,19 +95,90 @@ def trial_errors(time, diff, code, strobe_edges, t_done):
         raise vm.MeasureError(f"found {len(starts)} trials, {TRIALS} expected")
     ends = starts[1:] + [t_done]
     times, peaks = vm.envelope(time, diff)
-    errors = []
+    final = int(code[-1])
+    trials = []
     for number, (begin, end) in enumerate(zip(starts, ends), start=1):
         strobes = strobe_edges[(strobe_edges > begin) & (strobe_edges < end)]
         if len(strobes) != 1:
             raise vm.MeasureError(f"trial {number} holds {len(strobes)} strobes, one expected")
-        at_strobe = vm.envelope_mean(times, peaks, strobes[0] - STROBE_SPAN, strobes[0])
-        windows = [end - 1e-9 - (3 - index) * SETTLE_SPACING for index in range(3)]
-        levels = [vm.envelope_mean(times, peaks, stop - SETTLE_SPACING, stop) for stop in windows]
-        settled = vm.settled_level(*levels)
-        trial_code = int(code[np.searchsorted(time, strobes[0])])
-        log(f"trial {number}: code {trial_code}, {at_strobe:.4f} V at the strobe, settles to {settled:.4f} V")
-        errors.append(abs(at_strobe - settled))
-    return errors
+        strobe = strobes[0]
+        trial_code = int(code[np.searchsorted(time, strobe)])
+        tried = 1 << (TRIALS - number)
+        if not trial_code & tried:
+            raise vm.MeasureError(f"trial {number} at code {trial_code} does not set bit {TRIALS - number}")
+        after = final if number == TRIALS else int(code[np.searchsorted(time, end + 1e-9)])
+        trial = {
+            "number": number, "begin": begin, "strobe": strobe, "code": trial_code,
+            "above": not after & tried,
+            "amp_strobe": vm.envelope_mean(times, peaks, strobe - STROBE_SPAN, strobe),
+            "amp_settled": settled_mean(times, peaks, end - 5e-9, SETTLE_SPACING, SETTLE_SPACING),
+            "input_strobe": vm.window_average(time, inputs, strobe - STROBE_SPAN, strobe),
+        }
+        ends_before = [strobe - (2 - index) * INPUT_SPACING for index in range(3)]
+        levels = [vm.window_average(time, inputs, stop - STROBE_SPAN, stop) for stop in ends_before]
+        trial["input_settled"] = vm.settled_level(*levels)
+        log(f"trial {number}: code {trial_code}, read {'above' if trial['above'] else 'below'}, "
+            f"{trial['amp_strobe']:.4f} V at the strobe, settles to {trial['amp_settled']:.4f} V, "
+            f"vpk - vrep {trial['input_strobe'] * 1e3:+.2f} mV at the strobe, settles to {trial['input_settled'] * 1e3:+.2f} mV")
+        trials.append(trial)
+    return trials
+
+
+def input_gain(trials):
+    """Change of the settled vpk - vrep per volt of settled amplitude, from the trials that bracket the trip.
+
+    Where no two trials bracket it (a railed search), a straight line through every trial gives the gain.
+    """
+    above = [trial for trial in trials if trial["above"]]
+    below = [trial for trial in trials if not trial["above"]]
+    if above and below:
+        high = min(above, key=lambda trial: trial["amp_settled"])
+        low = max(below, key=lambda trial: trial["amp_settled"])
+        if high["amp_settled"] > low["amp_settled"]:
+            gain = (high["input_settled"] - low["input_settled"]) / (high["amp_settled"] - low["amp_settled"])
+            return gain, (low, high)
+    amplitudes = [trial["amp_settled"] for trial in trials]
+    if max(amplitudes) - min(amplitudes) < 0.05:
+        raise vm.MeasureError("the trials span too little amplitude to refer the comparator input")
+    gain = float(np.polyfit(amplitudes, [trial["input_settled"] for trial in trials], 1)[0])
+    return gain, None
+
+
+def start_margin(time, diff, trial):
+    """Time from the moment the first trial's envelope stays within 2% of its settled level to its strobe."""
+    times, peaks = vm.envelope(time, diff)
+    inside = (times >= trial["begin"]) & (times <= trial["strobe"])
+    times, peaks = times[inside], peaks[inside]
+    if len(peaks) < 4:
+        raise vm.MeasureError("the first trial holds no oscillation before its strobe")
+
+    # Average each pair of half cycles, so the two polarities' unequal peaks do not count as settling
+    cycles = (peaks[1:] + peaks[:-1]) / 2
+    outside = np.abs(cycles - trial["amp_settled"]) > START_BAND * trial["amp_settled"]
+    if outside[-1]:
+        return 0.0, trial["strobe"]
+    settled_at = times[1:][np.nonzero(outside)[0][-1] + 1] if outside.any() else times[1]
+    return trial["strobe"] - settled_at, settled_at
+
+
+def divider_start(time, diff, divider, level, t_enable, hold_end):
+    """Time from enable after which every divider period spans two local tank periods, within a tolerance."""
+    tank_edges = vm.crossings(time, diff, 0.0)
+    div_edges = vm.crossings(time, divider, level)
+    div_edges = div_edges[div_edges <= hold_end]
+    if len(div_edges) < 3 or len(tank_edges) < 3:
+        raise vm.MeasureError("the divider or the tank never toggled")
+
+    # Take the local tank period at each divider period's middle
+    tank_periods = np.diff(tank_edges)
+    tank_middles = (tank_edges[1:] + tank_edges[:-1]) / 2
+    div_periods = np.diff(div_edges)
+    local = np.interp((div_edges[1:] + div_edges[:-1]) / 2, tank_middles, tank_periods)
+    ratios = div_periods / local
+    start = vm.first_steady_edge(np.abs(ratios / 2 - 1) <= DIVIDER_TOLERANCE)
+    if start is None:
+        raise vm.MeasureError("the divider skips cycles up to the end of the hold")
+    return (div_edges[start] - t_enable) * 1e6, ratios[start:]
 
 
 def plateau_figures(time, diff, common, begin, end):
@@ -96,6 +195,7 @@ def measure(waves):
     nominal = float(np.median(supply[(time > 5e-9) & (time < SUPPLY_UP)]))
     diff = waves["v(outp)"] - waves["v(outn)"]
     common = (waves["v(outp)"] + waves["v(outn)"]) / 2
+    inputs = waves["v(xdut.vpk)"] - waves["v(xdut.vrep)"]
     enable = vm.crossings(time, waves["v(en)"], 0.5 * nominal)
     if len(enable) != 1:
         raise vm.MeasureError(f"enable rises {len(enable)} times, once expected")
@@ -105,9 +205,12 @@ def measure(waves):
     code = code_trace(waves, nominal)
     done = logic_level(waves["v(done)"], nominal)
     spans = tune_windows(time, waves["v(vtune_gen)"])
-    hold_end = spans[0][1]
+    supplies = supply_windows(time, waves["v(vdd_gen)"])
+    hold_end = supplies[0][1]
+    if spans[0][1] < hold_end:
+        raise vm.MeasureError("vtune moves before the supply steps")
     if not done[time <= hold_end].any():
-        raise vm.MeasureError("the search never raised done before the vtune steps")
+        raise vm.MeasureError("the search never raised done before the supply steps")
     changes = np.nonzero(np.diff(code))[0]
     last_change = time[changes[-1] + 1] if len(changes) else t_enable
     if last_change > hold_end:
@@ -117,45 +220,50 @@ def measure(waves):
         raise vm.MeasureError("done fell after the search ended")
     figures = {"settle_us": (max(last_change, t_done) - t_enable) * 1e6}
     figures["code"] = int(code[-1])
-
-    # Check the noise seed outlasts the first trial
-    trials = np.nonzero(code > 0)[0]
-    seed_end = vm.crossings(time, waves["v(xseed.gate)"], 0.5, rising=False)
-    if len(trials) == 0 or len(seed_end) != 1:
-        raise vm.MeasureError("no trial code or no end of the noise seed")
-    figures["seed_margin_ns"] = (seed_end[0] - time[trials[0]]) * 1e9
     figures["railed"] = int(logic_level(waves["v(railed)"][-1:], nominal)[0])
 
-    # Compare each trial's strobe with its settled amplitude
+    # Judge each strobe on the comparator's own input, referred to amplitude
     strobe_edges = vm.crossings(time, waves["v(strobe)"], 0.5 * nominal)
-    errors = trial_errors(time, diff, code, strobe_edges, t_done)
+    trials = search_trials(time, diff, inputs, code, strobe_edges, t_done)
+    gain, bracket = input_gain(trials)
+    if gain <= 0:
+        raise vm.MeasureError(f"vpk - vrep falls as the amplitude rises ({gain * 1e3:.2f} mV/V)")
+    figures["input_gain_mv_per_v"] = gain * 1e3
+    errors = [abs(trial["input_strobe"] - trial["input_settled"]) / gain for trial in trials]
     figures["strobe_error_mv"] = max(errors) * 1e3
+    figures["envelope_error_mv"] = max(abs(trial["amp_strobe"] - trial["amp_settled"]) for trial in trials) * 1e3
+    if bracket is None:
+        log("no two trials bracket the trip, so trip_in_circuit_v is not printed")
+    else:
+        low, high = bracket
+        figures["trip_in_circuit_v"] = low["amp_settled"] - low["input_settled"] / gain
+        log(f"trip between trial {low['number']} ({low['amp_settled']:.4f} V, read below) and "
+            f"trial {high['number']} ({high['amp_settled']:.4f} V, read above)")
+
+    # Check the first trial settles before its strobe
+    margin, settled_at = start_margin(time, diff, trials[0])
+    figures["start_margin_ns"] = margin * 1e9
+    log(f"first trial within {START_BAND:.0%} of {trials[0]['amp_settled']:.4f} V from "
+        f"{(settled_at - trials[0]['begin']) * 1e9:.1f} ns after its code")
 
     # Measure the calibrated hold at vtune 0.6 V
     hold_start = hold_end - HOLD_SPAN
     if hold_start < t_done:
         raise vm.MeasureError("the hold window starts before the search ends")
-    edges = vm.whole_cycles(time, diff, hold_start, hold_end - SETTLE_MARGIN)
-    f_hold = vm.frequency(time, diff, hold_start, hold_end - SETTLE_MARGIN)
+    hold = (hold_start, hold_end - SETTLE_MARGIN)
+    edges = vm.whole_cycles(time, diff, *hold)
+    f_hold = vm.frequency(time, diff, *hold)
     figures["f_mid_ghz"] = f_hold * 1e-9
-    figures["amp_v"] = vm.peak_amplitude(time, diff, hold_start, hold_end - SETTLE_MARGIN)
+    figures["amp_v"] = vm.peak_amplitude(time, diff, *hold)
     current = supply_current(waves["i(vsupply)"])
     figures["idd_ma"] = vm.cycle_average(time, current, edges) * 1e3
     divider = waves["v(div2_out)"]
-    f_div = vm.frequency(time, divider, hold_start, hold_end - SETTLE_MARGIN, 0.5 * nominal)
+    f_div = vm.frequency(time, divider, *hold, 0.5 * nominal)
     figures["div_ratio"] = f_hold / f_div
 
     # Check the divider toggles on every other tank cycle from its start
-    tank_edges = vm.crossings(time, diff, 0.0)
-    div_edges = vm.crossings(time, divider, 0.5 * nominal)
-    div_edges = div_edges[div_edges <= hold_end]
-    if len(div_edges) < 3:
-        raise vm.MeasureError("the divider never toggled")
-    counts = np.histogram(tank_edges, bins=div_edges)[0]
-    start = vm.first_steady_edge(counts == 2)
-    if start is None:
-        raise vm.MeasureError("the divider skips cycles up to the vtune steps")
-    figures["lo_start_us"] = (div_edges[start] - t_enable) * 1e6
+    figures["lo_start_us"], ratios = divider_start(time, diff, divider, 0.5 * nominal, t_enable, hold_end)
+    log(f"divider periods over two tank periods from its start: {ratios.min():.3f} to {ratios.max():.3f}")
 
     # Measure every vtune plateau
     levels, frequencies, amplitudes, seconds = [], [], [], []
@@ -182,19 +290,33 @@ def measure(waves):
         figures[f"vtune_band_{name}_v"] = level
         figures[f"amp_band_{name}_v"] = float(np.interp(level, *zip(*sorted(zip(levels, amplitudes)))))
 
-    # Measure pushing and the amplitude after the supply moves
-    begin, end, _ = spans[TUNE_PLATEAUS]
-    steps = [span for span in vm.plateaus(time, waves["v(vdd_gen)"], 2e-3) if span[1] - span[0] > 30e-9]
-    steps = [(max(low, begin), high, level) for low, high, level in steps if high > begin + 30e-9]
-    if len(steps) != 2:
-        raise vm.MeasureError(f"expected two supply plateaus after the tuning steps, found {len(steps)}")
-    low, high, _ = steps[0]
-    window = (low + STEADY_SKIP, high - SETTLE_MARGIN)
-    f_step = vm.frequency(time, diff, *window)
-    delta_v = vm.window_average(time, supply, *window) - vm.window_average(time, supply, hold_start, hold_end - SETTLE_MARGIN)
-    figures["pushing_mhz_per_v"] = abs(f_step - f_hold) / abs(delta_v) * 1e-6
-    low, high, _ = steps[1]
-    window = (low + STEADY_SKIP, high - SETTLE_MARGIN)
+    # Measure pushing on the supply step and its return, with vtune held since calibration
+    # The frequency settles with about 7 ns of time constant after a supply step (tt), so the
+    # pushing windows skip 30 ns where the tuning plateaus skip 20 ns.
+    previous = (f_hold, vm.window_average(time, supply, *hold))
+    pushes, drifts = [], []
+    for begin, end, _ in supplies[1:3]:
+        window = (begin + PUSH_SKIP, min(end, spans[0][1]) - SETTLE_MARGIN)
+        if window[1] - window[0] < 10e-9:
+            raise vm.MeasureError("the supply steps leave too short a window before the vtune steps")
+        middle = (window[0] + window[1]) / 2
+        f_step = vm.frequency(time, diff, *window)
+        v_step = vm.window_average(time, supply, *window)
+        delta_v = v_step - previous[1]
+        pushes.append(abs(f_step - previous[0]) / abs(delta_v) * 1e-6)
+        drift = vm.frequency(time, diff, middle, window[1]) - vm.frequency(time, diff, window[0], middle)
+        drifts.append(abs(drift) / abs(delta_v) * 1e-6)
+        log(f"supply {v_step:.4f} V: {f_step * 1e-9:.5f} GHz, {pushes[-1]:.1f} MHz/V, "
+            f"drift within the window {drift * 1e-6:+.3f} MHz")
+        previous = (f_step, v_step)
+    figures["pushing_mhz_per_v"] = max(pushes)
+    figures["pushing_drift_mhz_per_v"] = max(drifts)
+
+    # Measure the amplitude after the supply moves to the far end
+    begin, end, _ = supplies[3]
+    window = (begin + STEADY_SKIP, end - SETTLE_MARGIN)
+    if begin < spans[TUNE_PLATEAUS][0]:
+        raise vm.MeasureError("the supply moves before vtune returns to the hold level")
     figures["supply_moved_v"] = vm.window_average(time, supply, *window)
     figures["amp_supply_moved_v"] = vm.peak_amplitude(time, diff, *window)
     return figures
