@@ -41,10 +41,9 @@ let presets_ok = 1
 let side = 0
 
 * Bisect the offset from above and from below
-* The operating point leaves the SR latch balanced at mid-rail, and a latch that resolves
-* during the evaluation pulls the StrongARM by several millivolts. Every trial therefore
-* strobes first at 30 mV of preset_diff, so the test strobe finds the latch where the last
-* real decision left it: high when approaching from above, low from below.
+* The operating point leaves the SR latch balanced at mid-rail, a state it never has in use.
+* Every trial therefore strobes first at 30 mV of preset_diff, so the test strobe finds the
+* latch where a real decision left it (high from above, low from below).
 while side < 2
   let preset = 30m - 60m * side
   alterparam preset_diff = $&preset
