@@ -18,13 +18,12 @@ module bauvco_model(outp, outn, vtune, b4, b3, b2, b1, b0, en, amp, freq, vdd, v
     parameter real v_width = 0.4 from (0:inf);
     parameter real v_cm = 0.6;
 
-    // Tail DAC, current of the keep-alive unit and of each bit
-    parameter real i_keep = 0.0 from [0:inf);
-    parameter real i_bit0 = 0.11e-3 from [0:inf);
-    parameter real i_bit1 = 0.22e-3 from [0:inf);
-    parameter real i_bit2 = 0.44e-3 from [0:inf);
-    parameter real i_bit3 = 0.88e-3 from [0:inf);
-    parameter real i_bit4 = 1.76e-3 from [0:inf);
+    // Tail DAC, I = N i_unit / (1 + sqrt(N i_unit / i_half)) for N units on
+    // The pair's gate-source voltage grows with the tail current and pulls V(tail)
+    // down, so each unit gives less as more are on. The full scale sits about 15%
+    // below 32 units.
+    parameter real i_unit = 0.13e-3 from (0:inf);
+    parameter real i_half = 80e-3 from (0:inf);
 
     // Pair, small-signal transconductance g0 = gm_1ma (I / 1 mA)^gm_exponent
     // The complementary pair draws its peaks from the tank's common-mode
@@ -41,23 +40,26 @@ module bauvco_model(outp, outn, vtune, b4, b3, b2, b1, b0, en, amp, freq, vdd, v
     parameter integer points = 32 from [4:256];
     parameter integer steps = 40 from [8:80];
 
-    real half_supply, tail, drive, g0, gain;
+    real half_supply, count, tail, drive, g0, gain;
     real low, high, middle, x, fundamental, angle;
     real amplitude, capacitance, frequency;
     integer step, point;
 
     analog begin
-        // Decode the code pins
+        // Count the units that are on, the keep-alive unit included
         half_supply = V(vdd, vss) / 2;
-        tail = 0.0;
+        count = 0.0;
         if (V(en, vss) > half_supply) begin
-            tail = i_keep;
-            if (V(b0, vss) > half_supply) tail = tail + i_bit0;
-            if (V(b1, vss) > half_supply) tail = tail + i_bit1;
-            if (V(b2, vss) > half_supply) tail = tail + i_bit2;
-            if (V(b3, vss) > half_supply) tail = tail + i_bit3;
-            if (V(b4, vss) > half_supply) tail = tail + i_bit4;
+            count = 1.0;
+            if (V(b0, vss) > half_supply) count = count + 1.0;
+            if (V(b1, vss) > half_supply) count = count + 2.0;
+            if (V(b2, vss) > half_supply) count = count + 4.0;
+            if (V(b3, vss) > half_supply) count = count + 8.0;
+            if (V(b4, vss) > half_supply) count = count + 16.0;
         end
+
+        // Compress the tail current
+        tail = count * i_unit / (1.0 + sqrt(count * i_unit / i_half));
 
         // Solve the describing-function balance
         // The pair's differential current is modelled as drive tanh(g0 v / drive), whose

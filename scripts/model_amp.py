@@ -244,11 +244,29 @@ def describing(tail, rp, gm_1ma, gm_exponent, current_gain, a_lim, clip_order, p
     return amplitude / (1 + (amplitude / a_lim) ** clip_order) ** (1 / clip_order)
 
 
-def fit_bits(currents):
-    """Keep-alive and bit currents by least squares over the 32 codes."""
-    matrix = np.array([[1] + bits(code) for code in range(32)], dtype=float)
-    solution, *_ = np.linalg.lstsq(matrix, currents, rcond=None)
-    return solution
+def dac_current(count, i_unit, i_half):
+    """Tail current with count units on, the same law as model/bauvco.va."""
+    count = np.asarray(count, dtype=float)
+    return count * i_unit / (1 + np.sqrt(count * i_unit / i_half))
+
+
+def fit_dac(currents):
+    """i_unit and i_half of the DAC law from the currents at codes 0 to 31.
+
+    The law gives 1/I = (1/i_unit) / N + (1/sqrt(i_unit i_half)) / sqrt(N), which is
+    fitted by least squares on the relative error, so the few units near onset weigh
+    as much as the full scale.
+    """
+    currents = np.asarray(currents, dtype=float)
+    if currents.shape != (32,) or not np.all(currents > 0):
+        raise BenchError("the DAC fit needs 32 positive currents")
+    count = np.arange(1, 33, dtype=float)
+    matrix = np.column_stack([1 / count, 1 / np.sqrt(count)]) * currents[:, None]
+    (inverse_unit, compression), *_ = np.linalg.lstsq(matrix, np.ones(32), rcond=None)
+    if inverse_unit <= 0 or compression <= 0:
+        raise BenchError(f"the DAC currents do not compress (fit {inverse_unit:.4g}, {compression:.4g})")
+    i_unit = 1 / inverse_unit
+    return float(i_unit), float(1 / (compression ** 2 * i_unit))
 
 
 def fit_drive(targets, tail, rp, gm_1ma, gm_exponent):
@@ -377,9 +395,15 @@ def main():
         print(f"model_amp: code {code} sine balance {targets[code]:.4f} V, small-signal pair {small[code] * 1e3:.2f} mS",
               flush=True)
 
-    # Fit the model's parameters
-    keep, *bit_currents = fit_bits(tail)
-    modelled = np.array([keep + np.dot(bits(code), bit_currents) for code in range(32)])
+    # Fit the DAC law to the operating points
+    i_unit, i_half = fit_dac(tail)
+    modelled = dac_current(np.arange(1, 33), i_unit, i_half)
+    dac_error = np.abs(modelled / tail - 1)
+    print(f"model_amp: DAC i_unit {i_unit * 1e6:.2f} uA, i_half {i_half * 1e3:.2f} mA, "
+          f"code 0 {dac_error[0] * 100:.2f}%, worst {dac_error.max() * 100:.2f}% at code {int(np.argmax(dac_error))}",
+          flush=True)
+
+    # Fit the pair and tank parameters
     codes = np.array(list(SINE_CODES))
     slope, offset = np.polyfit(np.log(modelled[codes] / 1e-3), np.log([small[code] for code in SINE_CODES]), 1)
     gm_exponent = float(min(max(slope, 0.0), 1.0))
@@ -391,8 +415,7 @@ def main():
     c_swing = float(capacitance[0] - capacitance[-1]) / 2 / math.tanh(0.5 / 0.4)
     parameters = {
         "l_tank": COIL_L, "rp": rp, "c_mid": c_mid, "c_swing": c_swing, "v_mid": VTUNE, "v_width": 0.4,
-        "v_cm": float(common[16]), "i_keep": keep,
-        **{f"i_bit{index}": value for index, value in enumerate(bit_currents)},
+        "v_cm": float(common[16]), "i_unit": i_unit, "i_half": i_half,
         "gm_1ma": gm_1ma, "gm_exponent": gm_exponent, "current_gain": current_gain, "a_lim": a_lim,
         "clip_order": clip_order,
     }
@@ -411,17 +434,22 @@ def main():
     transistors, core_frequency = staircase(folder, vdd)
     ratios = np.abs(model - transistors) / np.maximum(0.1 * transistors, OSCILLATING_V)
     with open(os.path.join(folder, "amplitude.csv"), "w") as stream:
-        stream.write("code,tail_ma,model_v,transistors_v,ratio\n")
+        stream.write("code,tail_ma,model_tail_ma,model_v,transistors_v,ratio\n")
         for code in range(32):
-            stream.write(f"{code},{tail[code] * 1e3:.4f},{model[code]:.4f},{transistors[code]:.4f},{ratios[code]:.3f}\n")
-            print(f"model_amp: code {code:2d} tail {tail[code] * 1e3:.3f} mA model {model[code]:.4f} V "
-                  f"transistors {transistors[code]:.4f} V ratio {ratios[code]:.2f}", flush=True)
+            stream.write(f"{code},{tail[code] * 1e3:.4f},{modelled[code] * 1e3:.4f},{model[code]:.4f},"
+                         f"{transistors[code]:.4f},{ratios[code]:.3f}\n")
+            print(f"model_amp: code {code:2d} tail {tail[code] * 1e3:.3f} mA (model {modelled[code] * 1e3:.3f}) "
+                  f"model {model[code]:.4f} V transistors {transistors[code]:.4f} V ratio {ratios[code]:.2f}", flush=True)
     worst = int(np.argmax(ratios))
 
     print(f"err_ratio = {ratios[worst]:.4f}")
     print(f"worst_code = {worst}")
     print(f"oscillating_codes = {int(np.count_nonzero(transistors > OSCILLATING_V))}")
+    print(f"amp_code31_v = {transistors[31]:.4f}")
     print(f"fit_ratio = {fit_error:.4f}")
+    print(f"dac_i_unit_ua = {i_unit * 1e6:.3f}")
+    print(f"dac_i_half_ma = {i_half * 1e3:.3f}")
+    print(f"dac_fit_error_pct = {dac_error.max() * 100:.3f}")
     print(f"current_gain = {current_gain:.3f}")
     print(f"a_lim_v = {a_lim:.3f}")
     print(f"clip_order = {clip_order:.0f}")

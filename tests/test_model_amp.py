@@ -96,11 +96,39 @@ def test_describing_clips_at_the_voltage_limit():
     assert amplitude == pytest.approx(1.0, rel=0.01)
 
 
-def test_fit_bits_recovers_the_units():
-    keep, units = 0.13e-3, [0.11e-3, 0.22e-3, 0.45e-3, 0.89e-3, 1.77e-3]
-    currents = np.array([keep + np.dot(model_amp.bits(code), units) for code in range(32)])
-    fitted = model_amp.fit_bits(currents)
-    assert fitted == pytest.approx([keep] + units, rel=1e-6)
+def test_dac_current_compresses():
+    # 32 units of 0.13 mA against i_half 80 mA: 4.16 / (1 + sqrt(0.052))
+    assert model_amp.dac_current(0, 0.13e-3, 80e-3) == 0.0
+    assert model_amp.dac_current(32, 0.13e-3, 80e-3) == pytest.approx(4.16e-3 / (1 + 0.052 ** 0.5), rel=1e-12)
+
+
+@pytest.mark.parametrize("i_unit, i_half", [(0.137e-3, 87e-3), (0.107e-3, 73e-3), (0.3e-3, 20e-3)])
+def test_fit_dac_recovers_the_law(i_unit, i_half):
+    currents = model_amp.dac_current(np.arange(1, 33), i_unit, i_half)
+    fitted = model_amp.fit_dac(currents)
+    assert fitted == pytest.approx((i_unit, i_half), rel=1e-6)
+
+
+def test_fit_dac_weighs_the_low_codes():
+    # Relative noise of 0.5% on every code, fixed seed: code 0 stays within 1%
+    i_unit, i_half = 0.137e-3, 87e-3
+    ideal = model_amp.dac_current(np.arange(1, 33), i_unit, i_half)
+    noisy = ideal * (1 + 0.005 * np.random.default_rng(7).standard_normal(32))
+    fitted = model_amp.dac_current(np.arange(1, 33), *model_amp.fit_dac(noisy))
+    assert fitted[0] == pytest.approx(ideal[0], rel=0.01)
+    assert np.max(np.abs(fitted / ideal - 1)) < 0.01
+
+
+def test_fit_dac_fails_without_compression():
+    count = np.arange(1, 33)
+    with pytest.raises(model_amp.BenchError):
+        model_amp.fit_dac(0.13e-3 * count * (1 + 0.01 * count))
+
+
+def test_fit_dac_fails_on_a_missing_code():
+    currents = model_amp.dac_current(np.arange(1, 32), 0.13e-3, 80e-3)
+    with pytest.raises(model_amp.BenchError):
+        model_amp.fit_dac(currents)
 
 
 def test_staircase_levels_settle_each_step():
