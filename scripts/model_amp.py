@@ -29,7 +29,9 @@ SINE_CODES = {3: 150e-9, 4: 150e-9, 6: 150e-9, 10: 60e-9, 16: 60e-9, 24: 60e-9, 
 SINE_PEAK = 1.4
 
 # Staircase dwell, longer near onset where the envelope grows and decays slowly
-START_DWELL = 100e-9
+# At ss_cold the core starts from the seed only about 75 ns in and settles near 115 ns,
+# so a 100 ns first step read code 31 at 0.983 V, where it settles to 0.978 V.
+START_DWELL = 150e-9
 DWELL = 20e-9
 ONSET_DWELL = 60e-9
 ONSET_CODES = 8
