@@ -12,6 +12,6 @@ The PMOS pair has no tail of its own. Within a cycle the tank's common mode is h
 
 model_amp drives the pair, tail DAC, varactors and fixed capacitors with a growing sine through a floating source, at seven codes, so that the common mode and the tail node move as they do in oscillation. The amplitude at which the delivered fundamental meets the coil's loss agrees with the staircase within 3% at codes 10 to 31 at tt. The model keeps the specification's form, (4/pi) I Rp with a describing-function onset and a clip at the voltage limit, and takes a current gain (1.5 to 1.7), the limit and the clip's order from these balance amplitudes at the same corner. It is never fitted to the staircase that it is compared against.
 
-## Onset, still missed
+## Onset
 
 With every code's drive grown over 60 ns, ff_hot read no oscillation at code 3 from the sine drive, while the extracted core settles to 0.116 V there, so err_ratio was 3.87. At that growth rate the tail node and the common mode lag the amplitude near onset, where the balance is flat. A drive grown over 150 ns finds 0.113 V at code 3, and the bench now uses it for codes 3, 4 and 6. The CI run of eca452f then gives err_ratio 0.420, 1.654, 0.760 and 0.168 at tt, ss_cold, ss_hot and ff_hot. At ss_cold the model puts code 2 at 0.063 V, where the core settles to 0.014 V. The cause was the model's linear fit of the tail DAC, which put code 2 at 0.328 mA where the DAC gives 0.301 mA. The model now follows the DAC's compression, and model_amplitude is met at every corner (note "Model's tail DAC compresses").
