@@ -31,7 +31,9 @@ VIA4 = (66, 0)
 METAL5 = (67, 0)
 TOPVIA1 = (125, 0)
 TOPMETAL1 = (126, 0)
-METALS = [METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1]
+TOPVIA2 = (133, 0)
+TOPMETAL2 = (134, 0)
+METALS = [METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2]
 LABEL_TYPE = 25
 
 # Cut size, space in arrays, and enclosure by the metal below and above
@@ -41,6 +43,7 @@ CUTS = {
     METAL3: (VIA3, 0.19, 0.29, 0.05, 0.05),
     METAL4: (VIA4, 0.19, 0.29, 0.05, 0.05),
     METAL5: (TOPVIA1, 0.42, 0.42, 0.1, 0.42),
+    TOPMETAL1: (TOPVIA2, 0.9, 1.06, 0.5, 0.5),
 }
 
 GRID = 0.005
