@@ -60,16 +60,17 @@ layout:
 	$(PYTHON_EXE) layout/rules.py $(LAYOUT_CELLS:%=$(BUILD)/gds/%.gds)
 
 # write the netlists that signoff simulates in place of Magic's, with the parallel fingers
-# merged and, in the cells that hold them, the varactors put back
+# merged, in the cells that hold them the varactors put back, and the tank nets' routing resistance
+layout-netlist: export OMP_NUM_THREADS = 1
 layout-netlist: layout
 	$(PYTHON_EXE) layout/extract.py $(BUILD)/gds/vco_pair.gds vco_pair $(BUILD)/layout/vco_pair.spice \
-		--schematic ip/vco_pair.sp --no-varactors --work $(BUILD)/layout/extract
+		--schematic ip/vco_pair.sp --no-varactors --work $(BUILD)/layout/extract --routing outp outn
 	$(PYTHON_EXE) layout/extract.py $(BUILD)/gds/tail_dac.gds tail_dac $(BUILD)/layout/tail_dac.spice \
 		--schematic ip/tail_dac.sp --no-varactors --work $(BUILD)/layout/extract
 	$(PYTHON_EXE) layout/extract.py $(BUILD)/gds/vco_varactor.gds vco_varactor $(BUILD)/layout/vco_varactor.spice \
-		--schematic ip/vco_varactor.sp --work $(BUILD)/layout/extract
+		--schematic ip/vco_varactor.sp --work $(BUILD)/layout/extract --routing outp outn
 	$(PYTHON_EXE) layout/extract.py $(BUILD)/gds/vco_core.gds vco_core $(BUILD)/layout/vco_core.spice \
-		--schematic ip/vco_core.sp --prefix xvaractor_ --work $(BUILD)/layout/extract
+		--schematic ip/vco_core.sp --prefix xvaractor_ --work $(BUILD)/layout/extract --routing outp outn
 
 # draw the core's picture for the documents
 layout-picture: layout

@@ -2,19 +2,21 @@
 """VCO core layout."""
 
 import argparse
+import math
 import os
 import re
 
 import gdstk
 
-from draw import (CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, PSD, TOPMETAL1, TOPVIA1,
-                  VIA1, VIA2, Kit, Sheet, snap)
+from draw import (CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, PSD, TOPMETAL1, TOPMETAL2, TOPVIA1,
+                  TOPVIA2, VIA1, VIA2, Kit, Sheet, snap)
 from tail_dac import Dac, draw_tail_dac
 
 SCHEMATICS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "ip")
 FINGER_PITCH = 0.51
 GATE_OFFSET = 0.34
 GATE_LENGTH = 0.13
+PAIR_PAD = 5.0
 
 
 # Cross-coupled pair
@@ -144,6 +146,11 @@ def draw_pair(library, kit):
             bar = pmos_bars[net]
             sheet.via(METAL1, METAL3, centre - 1.0, bar[0], centre + 1.0, bar[1])
 
+            # Land the core's spine on a pad over the inner strap, widened away from the axis
+            if abs(centre) < 10:
+                x0, x1 = sorted((centre - math.copysign(1.0, centre), centre + math.copysign(PAIR_PAD, centre)))
+                sheet.via(METAL3, TOPMETAL1, x0, pmos_y, x1, top_of_straps)
+
     # Gate straps to the coupling caps
     gate_x = {"gate1": 2.5, "gate2": -2.5}
     gate_top = nmos_bars["gate1"][1]
@@ -199,8 +206,9 @@ def draw_pair(library, kit):
     sheet.label("tail", METAL3, 0.0, cell_bottom + 1.0)
     sheet.label("vdd", METAL1, 0.0, well_ring[3] - ring / 2)
     sheet.label("vss", METAL1, 0.0, tie_ring[1] + ring / 2)
-    sheet.label("outp", METAL3, straps["outp"][0], top_of_straps - 0.5)
-    sheet.label("outn", METAL3, straps["outn"][1], top_of_straps - 0.5)
+    for net, centres in straps.items():
+        inner = min(centres, key=abs)
+        sheet.label(net, TOPMETAL1, inner + math.copysign((PAIR_PAD - 1.0) / 2, inner), (pmos_y + top_of_straps) / 2)
     return sheet.cell
 
 
@@ -241,7 +249,10 @@ def draw_caps(library, kit):
         # Top plate of the near cap, up to the arm
         tab_left = -gap / 2 - side + 0.4
         sheet.box(TOPMETAL1, *at(tab_left, side - 1.0, tab_left + 2.6, arm_high))
-        sheet.cuts(TOPVIA1, *at(tab_left + 0.42, arm_low + 0.42, tab_left + 2.6 - 0.42, arm_high - 0.42), 0.42, 0.42)
+
+        # Cover the arm with TopMetal1, so that the spine above it reaches both plates
+        sheet.box(TOPMETAL1, *at(tab_left, arm_low, plate_left + 2.6, arm_high))
+        sheet.cuts(TOPVIA1, *at(tab_left + 0.42, arm_low + 0.42, plate_left + 2.6 - 0.42, arm_high - 0.42), 0.42, 0.42)
 
         x0, y0, x1, y1 = at(plate_left, arm_high - 2.6, plate_left + 2.6, arm_high)
         sheet.label(net, METAL5, (x0 + x1) / 2, (y0 + y1) / 2)
@@ -250,67 +261,182 @@ def draw_caps(library, kit):
 
 # Varactor bank
 
+class Bank:
+    """Places of the varactor bank in its own cell, shared by the bank and the assembled core.
+
+    Nine kit cells stand in three columns of three, each turned a quarter so that its
+    gate bars run up the column. Four tank lines run between and beside the columns,
+    outp, outn, outp, outn from the left, so that the mirror about the tank axis
+    exchanges outp and outn. Each line is a Metal2 to Metal5 stack on its bars under
+    TopMetal1 and TopMetal2. A TopMetal1 bridge for each net joins its outer line to
+    its inner one under the other net's inner line, whose TopMetal1 it cuts.
+    """
+
+    gap = 6.0
+    slot_gap = 1.5
+    rows = 3
+    tm1_width = 10.0
+    tm2_width = 10.0
+    bridge = 8.0
+    pin_height = 4.0
+
+    def __init__(self, kit):
+        size, count = varactor_size()
+        if count != self.rows * 3:
+            raise SystemExit(f"core: the bank holds three columns of {self.rows}, not {count} varactors")
+        self.cell = kit.device("SVaricap", w=f"{size[0]:g}u", l=f"{size[1]:g}u", Nx=size[2])
+
+        # Kit cell, from its own origin: its length, the gate bars' span along it and their centres across it
+        (left, bottom), (right, top) = self.cell.bounding_box()
+        pins = sorted((polygon.bounding_box() for polygon in self.cell.polygons if (polygon.layer, polygon.datatype) == (8, 2)),
+                      key=lambda box: box[0][1])
+        if len(pins) != 3:
+            raise SystemExit(f"core: the kit's SVaricap has {len(pins)} Metal1 pins, not 3")
+        (bar_left, low_bottom), (bar_right, low_top) = pins[0]
+        (_, high_bottom), (_, high_top) = pins[2]
+        (well_left, well_bottom), (well_right, well_top) = pins[1]
+        self.length = right - left
+        self.bar_span = (bar_left - left, bar_right - left)
+        self.bar_low, self.bar_high = (low_bottom + low_top) / 2, (high_bottom + high_top) / 2
+        self.bar_width = low_top - low_bottom
+        self.half_width = max(top - (self.bar_low + self.bar_high) / 2, (self.bar_low + self.bar_high) / 2 - bottom)
+        self.well_pin = (well_bottom, well_top, well_left - left, well_right - left)
+        self.column_pitch = 2 * self.half_width + self.gap
+        self.slot_pitch = self.length + self.slot_gap
+        self.height = self.rows * self.length + (self.rows - 1) * self.slot_gap
+        offset = (self.bar_high - self.bar_low) / 2
+        self.columns = [(-self.column_pitch, -1), (0.0, 1), (self.column_pitch, -1)]
+
+        # Lines: outp on the outer left and the inner right, outn mirrored
+        half = self.bar_width / 2
+        inner = (offset - half, self.column_pitch - offset + half)
+        self.chimney = inner[1] - inner[0]
+        outer = (self.column_pitch + offset - half, self.column_pitch + offset - half + self.chimney)
+        self.lines = {
+            ("outp", "outer"): (-outer[1], -outer[0]),
+            ("outn", "inner"): (-inner[1], -inner[0]),
+            ("outp", "inner"): inner,
+            ("outn", "outer"): outer,
+        }
+
+        # Chimneys run from the lowest bar end to the highest
+        self.bottom = min(self.slot(0, turn)[1] for _, turn in self.columns)
+        self.top = max(self.slot(self.rows - 1, turn)[2] for _, turn in self.columns)
+
+        # Bridges straddle the middle one TopMetal1 space apart, outp's above
+        middle = self.height / 2
+        self.bridges = {"outp": (middle + 0.82, middle + 0.82 + self.bridge), "outn": (middle - 0.82 - self.bridge, middle - 0.82)}
+        # Tie ring, the tuning line's joiner under the cells, and the top of the pins
+        self.ring = 0.6
+        edge = self.lines[("outn", "outer")][1] + 1.1 + self.ring
+        self.ring_box = (-edge, -3.2, edge, self.height + 1.0 + self.ring)
+        self.tune = (-1.95, -1.19)
+        self.pin_top = self.ring_box[3] + self.pin_height
+
+    def centre(self, key):
+        low, high = self.lines[key]
+        return (low + high) / 2
+
+    def slot(self, index, turn):
+        """A cell's bottom, and its bars' lower and upper ends, up the column."""
+        bottom = index * self.slot_pitch
+        low, high = self.bar_span
+        if turn < 0:
+            return bottom, bottom + self.length - high, bottom + self.length - low
+        return bottom, bottom + low, bottom + high
+
+    def well(self, index, turn):
+        """The well pin's lower and upper edges, at the cell's top end for a clockwise turn and its bottom end otherwise."""
+        bottom = index * self.slot_pitch
+        _, _, low, high = self.well_pin
+        if turn < 0:
+            return bottom + self.length - high, bottom + self.length - low
+        return bottom + low, bottom + high
+
+    def spans(self, net, role):
+        """Pieces of a line's TopMetal1 along the column, less the other net's bridge on the inner line."""
+        low, high = self.bottom, self.pin_top if role == "inner" else self.top
+        if role == "outer":
+            return [(low, high)]
+        band_low, band_high = self.bridges["outn" if net == "outp" else "outp"]
+        return [(low, band_low - 1.64), (band_high + 1.64, high)]
+
+
+def varactor_size():
+    """The varactors' w, l and Nx, and their count, as the schematic's band trim sets them."""
+    with open(os.path.join(SCHEMATICS, "vco_varactor.sp")) as stream:
+        sizes = re.findall(r"sg13_hv_svaricap\s+w=([\d.]+)u\s+l=([\d.]+)u\s+Nx=(\d+)", stream.read())
+    if len(set(sizes)) != 1:
+        raise SystemExit(f"core: ip/vco_varactor.sp must hold varactors of one size, not {sorted(set(sizes))}")
+    w, l, fingers = sizes[0]
+    return (float(w), float(l), int(fingers)), len(sizes)
+
+
 def draw_varactor(library, kit):
-    """Nine varactors in a row, those left of the axis mirrored."""
+    """Nine varactors in three columns of three, between four tank lines."""
     sheet = Sheet(library, "vco_varactor")
-    varactor = kit.device("SVaricap", w="9.74u", l="0.8u", Nx=10)
-    width, gap = 22.05, 1.5
-    pitch = width + gap
-    count = 9
+    bank = Bank(kit)
 
-    # Pins of the kit's cell, from its own origin
-    g1_bar, g2_bar, well_pin = (0.01, 0.27), (10.5, 10.76), (4.905, 5.865)
-    well_x = 0.39
+    # Place the cells, and land each gate bar on its line with a row of Via1
+    offset = (bank.bar_high - bank.bar_low) / 2
+    for centre, turn in bank.columns:
+        for index in range(bank.rows):
+            bottom, low, high = bank.slot(index, turn)
+            if turn < 0:
+                sheet.place(bank.cell, centre - offset - bank.bar_low, bottom + bank.length, quarter=-1)
+            else:
+                sheet.place(bank.cell, centre + offset + bank.bar_low, bottom, quarter=1)
+            for side in (-1, 1):
+                x = centre + side * offset
+                sheet.cuts(VIA1, x - 0.095, low + 0.05, x + 0.095, high - 0.05, 0.19, 0.22)
 
-    for index in range(count):
-        offset = index - count // 2
-        left = offset * pitch - width / 2
-        mirrored = offset < 0
-        origin = left + width if mirrored else left
-        sheet.place(varactor, origin, 0.0, mirrored)
+            # Widen the well pin for a via to the tuning line
+            well_low, well_high = bank.well(index, turn)
+            middle = (well_low + well_high) / 2
+            pin_low, pin_high = bank.well_pin[0] - offset - bank.bar_low, bank.well_pin[1] - offset - bank.bar_low
+            sheet.box(METAL1, centre + pin_low, middle - 0.3, centre + pin_high, middle + 0.3)
+            sheet.via(METAL1, METAL3, centre - 0.38, middle - 0.3, centre + 0.38, middle + 0.3)
 
-        # Widen the well contact for a via to the tuning line
-        centre = origin - well_x if mirrored else origin + well_x
-        sheet.box(METAL1, centre - 0.3, well_pin[0], centre + 0.3, well_pin[1])
-        sheet.via(METAL1, METAL3, centre - 0.3, well_pin[0] + 0.1, centre + 0.3, well_pin[1] - 0.1)
+        # Run the tuning line down the column to the joiner under the bank
+        top = max(sum(bank.well(index, turn)) / 2 for index in range(bank.rows)) + 0.3
+        sheet.box(METAL3, centre - 0.38, bank.tune[0], centre + 0.38, top)
 
-        # Land both gate bars on their tank lines
-        bar_left, bar_right = (origin - 21.46, origin - 0.75) if mirrored else (origin + 0.75, origin + 21.46)
-        for bar in (g1_bar, g2_bar):
-            sheet.cuts(VIA1, bar_left + 0.3, bar[0] + 0.035, bar_right - 0.3, bar[1] - 0.035, 0.19, 0.29)
+    # Join the tuning lines under the bank
+    sheet.box(METAL3, bank.ring_box[0] + 0.3, bank.tune[0], bank.columns[-1][0] + 0.38, bank.tune[1])
 
-    # Tank lines below and above, tuning line along the middle
-    span = count * pitch / 2
-    sheet.box(METAL2, -span, -1.2, span, g1_bar[1])
-    sheet.box(METAL2, -span, g2_bar[0], span, 11.97)
-    sheet.box(METAL3, -span, well_pin[0] + 0.1, span, well_pin[1] - 0.1)
+    # Stack Metal2 to Metal5 over each line's bars, under TopMetal1 and TopMetal2
+    for (net, role), (x0, x1) in bank.lines.items():
+        sheet.via(METAL2, METAL5, x0, bank.bottom, x1, bank.top)
+        centre = bank.centre((net, role))
+        spans = bank.spans(net, role)
+        for low, high in spans:
+            sheet.box(TOPMETAL1, centre - bank.tm1_width / 2, low, centre + bank.tm1_width / 2, high)
+            sheet.cuts(TOPVIA1, x0 + 0.42, max(low, bank.bottom) + 0.42, x1 - 0.42, min(high, bank.top) - 0.42, 0.42, 0.42)
+            sheet.cuts(TOPVIA2, centre - bank.tm2_width / 2 + 0.5, low + 0.5, centre + bank.tm2_width / 2 - 0.5, high - 0.5, 0.9, 1.06)
+        sheet.box(TOPMETAL2, centre - bank.tm2_width / 2, bank.bottom, centre + bank.tm2_width / 2, spans[-1][1])
+
+    # Bridge each outer line to its inner one
+    for net, (low, high) in bank.bridges.items():
+        ends = [bank.centre((net, role)) for role in ("outer", "inner")]
+        sheet.box(TOPMETAL1, min(ends) - bank.tm1_width / 2, low, max(ends) + bank.tm1_width / 2, high)
 
     # Substrate ties around the bank
-    ring = 0.6
-    tie_ring = (-span - 1.6, -1.2 - 1.0 - ring, span + 1.6, 11.97 + 1.0 + ring)
-    sheet.ring(*tie_ring, ring, PSD)
+    sheet.ring(*bank.ring_box, bank.ring, PSD)
 
-    # Port labels
-    sheet.label("outp", METAL2, 0.0, -0.6)
-    sheet.label("outn", METAL2, 0.0, 11.4)
-    sheet.label("vtune", METAL3, 0.0, (well_pin[0] + well_pin[1]) / 2)
-    sheet.label("vss", METAL1, 0.0, tie_ring[1] + ring / 2)
+    # Port labels, the coil's pins at the top of the inner lines
+    for net in ("outp", "outn"):
+        sheet.label(net, TOPMETAL2, bank.centre((net, "inner")), bank.pin_top - 1.0)
+    sheet.label("vtune", METAL3, bank.ring_box[0] + 0.7, sum(bank.tune) / 2)
+    sheet.label("vss", METAL1, 0.0, bank.ring_box[1] + bank.ring / 2)
     return sheet.cell
 
 
 # Assembled core
 
-# Places in the leaves' own coordinates: the pair's inner tank straps, supply track, ground ring
-# and bias line, and the varactor bank's lines
-PAIR_STRAP_X, PAIR_STRAP_TOP = 5.5, 5.55
+# Places in the leaves' own coordinates: the pair's supply track, ground ring and bias line
 PAIR_SUPPLY = (1.65, 3.35)
 PAIR_RING = (22.66, -10.15, -9.55)
 PAIR_BIAS_END = (0.4, -35.95)
-BANK_SPAN = 105.975
-BANK_LINES = {"outp": (-1.2, 0.27), "outn": (10.5, 11.97)}
-BANK_TUNE = (5.005, 5.765)
-BANK_RING = (107.575, -2.8, -2.2)
-BANK_PITCH, BANK_COUNT = 23.55, 9
 
 
 def draw_core(library, kit):
@@ -318,7 +444,8 @@ def draw_core(library, kit):
     sheet = Sheet(library, "vco_core")
     pair = draw_pair(library, kit)
     caps = draw_caps(library, kit)
-    bank = draw_varactor(library, kit)
+    bank_cell = draw_varactor(library, kit)
+    bank = Bank(kit)
     dac = Dac(library, kit)
     dac_cell = dac.draw()
 
@@ -329,32 +456,28 @@ def draw_core(library, kit):
     arm = (cap_side / 2 + 1.6, cap_side / 2 + 4.2)
     caps_y = pair_top + 0.75 + cap_side + 1.6
     sheet.place(caps, -cap_side / 2, caps_y, quarter=-1)
-    bank_y = caps_y + cap_side + 1.6 + 1.0 + 2.9
-    sheet.place(bank, 0.0, bank_y)
+    (caps_left, _), (caps_right, _) = caps.bounding_box()
+    bank_y = caps_y + max(-caps_left, caps_right) + 1.0 - bank.ring_box[1]
+    sheet.place(bank_cell, 0.0, bank_y)
     dac_x, dac_y = -dac.centre, pair_bottom + 0.5 - dac.top
     sheet.place(dac_cell, dac_x, dac_y)
-    (_, bank_bottom), (_, bank_top) = bank.bounding_box()
     left, right = dac_x + dac.left_edge - 2.8, -(dac_x + dac.left_edge - 2.8)
 
-    # Run the tank spines on Metal5 as mirror images, each from its inner pair strap along the caps' arm
-    # and across the bank to its own line, with Metal4 along both lines
-    spine_top = bank_y + bank_top + 1.0
+    # Run the tank spines down from the bank's inner lines as mirror images, over the caps' arms to the
+    # pads on the pair's inner straps, on TopMetal2 and TopMetal1
+    # They carry only the current of the caps and the pair, so they are kept narrow to add little capacitance.
+    spine_top = bank_y + bank.bottom + 1.0
     for net, side in (("outp", 1), ("outn", -1)):
-        x0, x1 = sorted((side * arm[0], side * arm[1]))
-        strap = sorted((side * (PAIR_STRAP_X - 1.0), side * (PAIR_STRAP_X + 1.0)))
-        sheet.box(METAL5, x0, 2.0, x1, spine_top)
-        sheet.via(METAL3, METAL5, max(x0, strap[0]), 2.0, min(x1, strap[1]), PAIR_STRAP_TOP)
-        low, high = (bank_y + value for value in BANK_LINES[net])
-        sheet.via(METAL2, METAL5, x0, low, x1, high)
-        sheet.box(METAL4, -BANK_SPAN, low, BANK_SPAN, high)
-        for number in range(BANK_COUNT):
-            centre = (number - BANK_COUNT // 2) * BANK_PITCH
-            sheet.via(METAL2, METAL4, centre - 1.0, low, centre + 1.0, high)
-        sheet.label(net, METAL5, (x0 + x1) / 2, spine_top - 0.5)
+        x0, x1 = sorted((side * arm[0], side * (arm[1] + 0.9)))
+        sheet.box(TOPMETAL1, x0, 0.0, x1, spine_top)
+        wide = sorted((side * (arm[0] - 0.5), side * (arm[1] + 0.9)))
+        sheet.box(TOPMETAL2, wide[0], 0.0, wide[1], spine_top)
+        sheet.cuts(TOPVIA2, x0 + 0.5, 0.5, x1 - 0.5, bank_y + bank.ring_box[1] - 0.5, 0.9, 1.06)
+        sheet.label(net, TOPMETAL2, bank.centre((net, "inner")), bank_y + bank.pin_top - 1.0)
 
     # Take the tuning line out to the left edge
-    low, high = (bank_y + value for value in BANK_TUNE)
-    sheet.box(METAL3, left, low, -BANK_SPAN, high)
+    low, high = (bank_y + value for value in bank.tune)
+    sheet.box(METAL3, left, low, bank.ring_box[0] + 1.0, high)
     sheet.label("vtune", METAL3, left + 0.3, (low + high) / 2)
 
     # Take the pair bias out to the left edge on Metal4, clear of the supply and ground lines
@@ -379,14 +502,15 @@ def draw_core(library, kit):
     for side in (-1, 1):
         x0, x1 = sorted((side * spine[0], side * spine[1]))
         bottom = dac_y + dac.rails[0]
-        top = bank_y + BANK_RING[2]
+        top = bank_y + bank.ring_box[1] + bank.ring + 1.6
         sheet.box(METAL2, x0, bottom, x1, top)
         tie = dac_x + (-1.5 if side < 0 else dac.width + 1.0)
         for rail in dac.rails:
             y = dac_y + rail
             sheet.box(METAL1, min(x0, tie), y, max(x1, tie + 0.5), y + 0.5)
             sheet.cuts(VIA1, x0 + 0.05, y + 0.05, x1 - 0.05, y + 0.45, 0.19, 0.29)
-        for ring, low, high in ((PAIR_RING[0], PAIR_RING[1], PAIR_RING[2]), (BANK_RING[0], bank_y + BANK_RING[1], bank_y + BANK_RING[2])):
+        bank_ring = bank_y + bank.ring_box[1] + bank.ring + 1.0
+        for ring, low, high in ((PAIR_RING[0], PAIR_RING[1], PAIR_RING[2]), (bank.ring_box[2], bank_ring, bank_ring + 0.6)):
             inner, outer = sorted((side * (ring - 0.6), side * spine[1]))
             sheet.box(METAL2, inner, low, outer, high)
             ring_x = sorted((side * (ring - 0.6), side * ring))
