@@ -31,17 +31,17 @@ rbiascoil biasp biasn 3.016
 vtune tunesource 0 0.1
 rtune tunesource vtune 1k
 
-* Tank under test
+* Tank under test: the drawn core with its pair and DAC off at the tank common mode
+* The core is simulated whole, because the spines that join the caps and the pair
+* to the bank's lines, and their resistance, exist only in the core's extraction.
+* The tank is thus read on the netlist that the whole circuit simulates. Its vdd and
+* vbn pins sit on the common-mode source and its enable and code pins are low, so that
+* the pair's capacitance and losses load the tank without any gm.
 xcoil outp outn coil
-xvar outp outn vtune 0 vco_varactor
-xcaps outp outn vco_caps
+xirefcore irefcore ref_iref
+xcore outp outn vtune 0 0 0 0 0 0 irefcore vbdcore pairoff pairoff 0 vco_core
 xloadp outp 0 cparasitic c=45f
 xloadn outn 0 cparasitic c=45f
-
-* Pair with every device off at the tank common mode
-* Its vdd, tail and vbn pins sit on the common-mode source, so that its
-* junction and gate capacitances load the tank without any gm.
-xpair outp outn pairoff pairoff pairoff 0 vco_pair
 vpairoff pairoff 0 0.6
 rholdp outp pairoff 1meg
 rholdn outn pairoff 1meg
@@ -51,16 +51,11 @@ itest outn outp dc 0 ac 1
 
 .control
 * Set the kit's well diode to TLEVC = 1, because the default law
-* gives it a negative junction potential above about 52 C.
-altermod xvar.xv1:dsubw tlevc = 1
-altermod xvar.xv2:dsubw tlevc = 1
-altermod xvar.xv3:dsubw tlevc = 1
-altermod xvar.xv4:dsubw tlevc = 1
-altermod xvar.xv5:dsubw tlevc = 1
-altermod xvar.xv6:dsubw tlevc = 1
-altermod xvar.xv7:dsubw tlevc = 1
-altermod xvar.xv8:dsubw tlevc = 1
-altermod xvar.xv9:dsubw tlevc = 1
+* gives it a negative junction potential above about 52 C. The core's
+* extraction names the varactors xvaractor_xv1 to 9.
+foreach index 1 2 3 4 5 6 7 8 9
+  altermod xcore.xvaractor_xv$index:dsubw tlevc = 1
+end
 
 * Find the common mode of the biased copy from rest
 * The operating point of the biased copy with the tank under test failed at
