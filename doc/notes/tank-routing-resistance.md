@@ -52,15 +52,16 @@ With the kit's highest sheet and via figures at every corner (`--figures high`),
 
 The whole circuit on the new core (`signoff sim -j 1 signoff/bauvco.toml top --corner CORNER`):
 
-| figure | tt | ss_hot |
-|---|---|---|
-| f at vtune 0.6 V (GHz) | 2.4273 | 2.5023 |
-| f at vtune 0.1 V (GHz) | 2.3380 | 2.3832 |
-| f at vtune 1.1 V (GHz) | 2.6520 | 2.7269 |
-| amplitude (V) | 0.814 | 0.807 |
-| calibrated code | 16 | 18 |
-| supply current (mA) | 4.16 | 3.96 |
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| f at vtune 0.6 V (GHz) | 2.4273 | 2.4890 | 2.5023 | 2.3703 |
+| f at vtune 0.1 V (GHz) | 2.3380 | 2.3659 | 2.3832 | 2.3040 |
+| f at vtune 1.1 V (GHz) | 2.6520 | 2.7375 | 2.7269 | 2.5589 |
+| amplitude (V) | 0.814 | 0.792 | 0.807 | 0.791 |
+| calibrated code | 16 | 19 | 18 | 14 |
+| supply current (mA) | 4.16 | 3.67 | 3.96 | 4.49 |
 
+Every row of the top bench is met at these corners except the pushing stretch row, as before.
 The band's lower edge at ss_hot has 16.8 MHz of margin below 2.400 GHz, where the first drawing had 25.6 MHz, because the fixed capacitance of the lines narrows the tuning range.
 
 ## Limits
