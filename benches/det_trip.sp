@@ -5,8 +5,10 @@ Detector trip amplitude
 .param harmonic_v = 0
 .param harmonic_deg = 0
 .param strobe_at = 70n
+.param cases = 3
 .csparam strobe_at = {strobe_at}
 .csparam run_stop = {strobe_at + 8n}
+.csparam cases = {cases}
 
 * The tank common mode is vdd less the PMOS pair's source-gate voltage at the calibrated current,
 * about 0.6 V at tt. The coupling capacitors block it, so vdd - 0.6 V stands in at every corner.
@@ -58,7 +60,8 @@ let case = 0
 
 * Bisect the pure tone over 0.5 to 1.1 V, then the tone with 40 mV of harmonic at 0 and
 * 180 degrees over 60 mV either side of the pure tone's trip
-while case < 3
+* A run with a later strobe sets cases = 1 and bisects the pure tone alone, to stay in its time.
+while case < cases
   if case eq 0
     echo pure tone
     let lo = 0.5
@@ -109,16 +112,18 @@ while case < 3
 end
 
 * Report the trip and the larger harmonic shift
-let shift_0 = abs(trip_0 - trip_v)
-let shift_180 = abs(trip_180 - trip_v)
-if shift_0 > shift_180
-  let cm_shift_mv = 1e3 * shift_0
-else
-  let cm_shift_mv = 1e3 * shift_180
-end
-echo trip with the harmonic at 0 degrees $&trip_0 V, at 180 degrees $&trip_180 V
 print trip_v
-print cm_shift_mv
+if cases > 1
+  let shift_0 = abs(trip_0 - trip_v)
+  let shift_180 = abs(trip_180 - trip_v)
+  if shift_0 > shift_180
+    let cm_shift_mv = 1e3 * shift_0
+  else
+    let cm_shift_mv = 1e3 * shift_180
+  end
+  echo trip with the harmonic at 0 degrees $&trip_0 V, at 180 degrees $&trip_180 V
+  print cm_shift_mv
+end
 .endc
 
 .end
