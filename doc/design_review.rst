@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, by reading and hand calculation, with the device figures checked in short kit runs. Each finding below names its failing case, its severity, the fix that the design carries, and the bench or row that covers it. Findings R1 to R8 come from the first review of the plan, and C1 to C4 from a second review of the revised plan. D1 to D11 come from the review of the first cut, which read its whole-circuit runs cycle by cycle. The fixes for D1, D2, D6 and D7 change the topology of the detector, the search timing, the power-down and the LO outputs, so that revision of the plan was reviewed again by one reviewer who had no part in it and got only the specification and the plan, working cases in short kit runs. Its findings are P1 to P6. A row named here is a row of the project's sign-off configuration, run at every corner unless it says otherwise.
+The plan was reviewed before design work began, by reading and hand calculation, with the device figures checked in short kit runs. Each finding below names its failing case, its severity, the fix that the design carries, and the bench or row that covers it. Findings R1 to R8 come from the first review of the plan, and C1 to C4 from a second review of the revised plan. D1 to D11 come from the review of the first cut, which read its whole-circuit runs cycle by cycle. The fixes for D1, D2, D6 and D7 change the topology of the detector, the search timing, the power-down and the LO outputs, so that revision of the plan was reviewed again by one reviewer who had no part in it and got only the specification and the plan, working cases in short kit runs. Its findings are P1 to P6. E1 to E9 come from the review of the built macro, which read its whole-circuit raw files cycle by cycle, and its netlists, benches and layout scripts. The fix for E2 changes the comparator's latch, so that change was reviewed by one reviewer who had no part in it, working cases in short kit runs (L1). V1 to V5 are findings against a plan that was not built (AC-coupled varactor gates), which is the reason they have no test. A row named here is a row of the project's sign-off configuration, run at every corner unless it says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -157,6 +157,82 @@ The plan was reviewed before design work began, by reading and hand calculation,
      - Low
      - No change. V(tail) at code 31 is 0.139 V at ss_cold with that current, and its mismatch row passes there.
      - pair_op row pair_tail_headroom; nbias_mc row nbias_tail_mismatch.
+
+   * - E1
+     - model_amplitude missed at ss_cold, code 2 (1.654 against 1.0). The model's DAC was a linear least-squares fit of bit currents, while the DAC's full scale sits about 15% below 32 units, so code 2 was modelled at 0.328 mA against 0.301 mA and the onset came a code early.
+     - Medium
+     - The model counts the units that are on and compresses their current, I = N i_unit / (1 + sqrt(N i_unit / i_half)). model_amp fits the two parameters from the DAC's 32 operating points at the same corner, never from the staircase (note "Model's tail DAC compresses").
+     - model_amp row model_amplitude; pytest case test_fit_dac_recovers_the_law.
+   * - E2
+     - The comparator bench gave 2.56 mV of offset at ss_cold, and 5.57 mV with no decision at 2.5 mV of overdrive at ss_cold_bcs.
+     - Medium
+     - Each bisection step started from an operating point that left the NOR latch at mid-rail, and the NOR gates loaded the StrongARM's outputs by the state they held (0.43 to 1.45 mV of hysteresis with the latch preset). The bench now presets the latch with a real strobe and finds the offset from above and from below. The outputs drive kit inverters into a NAND latch (note "Comparator offset came from its latch").
+     - comparator rows comparator_offset and comparator_delay; the ss_cold_bcs crossing run in the crossings record; L1.
+   * - L1
+     - Review of the buffered NAND latch (E2): decision polarity, reset and hold, load on each output in each state, timing at ss_cold, kickback, supply current and power-down, at ss_cold, ss_hot and ff_hot.
+     - None
+     - No fault was shown. Clock to comp through both pin buffers took 2.68 ns at ss_cold with 0.1 mV of input, the kickback settled within 1 uV before the next strobe, and the hysteresis stayed within the 0.039 mV step of the bench at every corner. Mismatch, the crossings and the extracted netlist were not part of that review.
+     - comparator rows comparator_offset and comparator_delay; det_trip; top.
+   * - E3
+     - The extraction carried no resistance on the tank nodes. Read with the project's extractor, the single-row bank gave the varactors 1.88 ohm (outp) and 1.48 ohm (outn) of common routing resistance, mostly in the via stacks, which puts Rp at vtune 0.1 V at 158 ohm (tt) and 142 ohm (ff_hot), against 230 ohm.
+     - High
+     - The bank is three columns of three varactors on Metal2 to Metal5 stacks under 10 um TopMetal1 and TopMetal2 lines, with the coil's pins at the top of the inner lines, and 78 to 84 mohm remain. layout/extract.py adds the tank nets' resistance from the drawn metal and vias with the kit's sheet and via figures, and the tank bench reads the drawn core (note "Tank routing resistance").
+     - tank rows tank_rp_low_tune, tank_rp_high_tune, tank_q_low_tune and tank_q_high_tune on the core; top; pytest cases in tests/test_extract.py.
+   * - E4
+     - lo_start_us read 0.371 us at ff_hot, because the divider edge landed within 0.1 to 9 ps of a tank crossing and the count of crossings between divider edges slipped to 1 and 3.
+     - Medium
+     - Each divider period is compared with two local tank periods, within 10%.
+     - top row startup_lo; pytest case test_divider_edge_on_a_tank_crossing.
+   * - E5
+     - strobe_settled read the tank's envelope, while the comparator decides on vpk - vrep, which top did not save.
+     - Medium
+     - top saves vpk and vrep and judges each strobe's vpk - vrep against the level that it settles to, referred to amplitude by the gain between the two trials that bracket the trip, and prints the in-circuit trip from those trials. det_trip with the strobe at 210 ns in place of 70 ns moved the trip by -1.2, +1.2, 0 and 0 mV at tt, ss_cold, ss_hot and ff_hot, within one step of its bisection (1.2 mV).
+     - top row strobe_settled; the late-strobe det_trip runs (below).
+   * - E6
+     - seed_covers_first_trial read 53.448 ns at every corner, the fixture's seed length less the search's fixed time, which no circuit change can move.
+     - Medium
+     - The row is replaced by the time from the first trial's envelope staying within 2% of its settled level to the first strobe.
+     - top row first_trial_settled (at least 20 ns); pytest cases test_first_trial_start_margin and test_first_trial_still_rising_at_its_strobe_has_no_margin.
+   * - E7
+     - vtune returned from 1.1 V one nanosecond before the supply stepped, so the pushing window carried 2.3 to 3.0 MHz of tuning drift.
+     - Low
+     - The supply steps toward the middle of its range and back while vtune is held at 0.6 V after calibration, and the frequency of each window's two halves is compared. The frequency settles with about 7 ns of time constant after a supply step, so the windows skip 30 ns.
+     - top row pushing_window_settled (at most 5 MHz/V); stretch row pushing.
+   * - E8
+     - At ss_cold the supply rise took the calibrated amplitude from 0.806 to 0.931 V, and a detector that trips 10 to 14 mV high would keep one code more, near 0.953 V.
+     - Medium
+     - E8_FIX
+     - E8_COVER
+   * - E9
+     - The DAC's range was judged only by the static proxy pair_voltage_limit, missed at ss_cold (0.592 V), while the staircase reached 0.983 V at code 31 there.
+     - Low
+     - A row on the staircase's settled amplitude at code 31. Code 31 now dwells 150 ns, because at ss_cold it settles only after about 115 ns from rest. pair_voltage_limit stays printed with its record.
+     - model_amp row dac_range (at least 0.95 V).
+   * - V1
+     - Plan not built (AC-coupled varactor gates): the gates' precharge releases before the tank common mode falls after en, so the band is 30 to 120 MHz off when top reads it and drifts for 25 to 75 us.
+     - High
+     - The plan was not adopted, so there is no test.
+     - None.
+   * - V2
+     - Plan not built: the gates hold a common-mode change for 5 to 15 us, so pushing falls only below 11 to 32 kHz, and a 50 mV step read 20 to 42 ns later still gives 120 to 190 MHz/V.
+     - High
+     - The plan was not adopted, so there is no test.
+     - None.
+   * - V3
+     - Plan not built: a vtune step splits onto the floating gates, which adds a pole-zero pair at 25 to 52 kHz to the tuning path of a PLL around the macro.
+     - Medium
+     - The plan was not adopted, so there is no test.
+     - None.
+   * - V4
+     - Plan not built: keeping the band pushes the tank to 2.41 to 2.79 pF, and the coupling caps take 39 to 65% of the core's area.
+     - Medium
+     - The plan was not adopted, so there is no test.
+     - None.
+   * - V5
+     - Plan not built: a varactor gate bias taken from a detector reference shifts that reference by 2 to 6 mV while the gates recover.
+     - Low
+     - The plan was not adopted, so there is no test.
+     - None.
 
 Run times
 ---------

@@ -47,7 +47,7 @@ With en low, the tail DAC's bit drivers and bias feed, nbias, the detector, the 
 
 ## Model, phase noise and search logic
 
-`model/bauvco.va` is a Verilog-A model of the macro for system simulation. It gives the frequency against vtune and the differential peak amplitude against code, A = (4/pi) I Rp scaled by the pair's current gain, with a describing-function onset and a soft clip at the voltage limit. The bench model_amp fits its parameters at each corner from operating points of the tail DAC, an AC run of the tank and a sine drive of the pair at seven codes, then compares it with the extracted core stepped through every code. The datasheet (`doc/datasheet.md`) explains how to use it.
+`model/bauvco.va` is a Verilog-A model of the macro for system simulation. It gives the frequency against vtune and the differential peak amplitude against code, A = (4/pi) I Rp scaled by the pair's current gain, with a describing-function onset and a soft clip at the voltage limit. The tail current follows the DAC's compression, I = N i_unit / (1 + sqrt(N i_unit / i_half)) for N units on, the keep-alive unit included. The bench model_amp fits its parameters at each corner from operating points of the tail DAC, an AC run of the tank and a sine drive of the pair at seven codes, then compares it with the extracted core stepped through every code. The same staircase gives the amplitude at code 31, which must reach 0.95 V so that the search can rise above the window at every corner. The datasheet (`doc/datasheet.md`) explains how to use it.
 
 The phase noise is an estimate, because ngspice has no periodic noise analysis. The bench pn_est finds the calibrated code again by replaying the search on transistors, then evaluates Leeson's formula with Rael's noise factor from Q and Rp (AC), the amplitude (transient), and gamma and the tail's g_do (noise and operating-point runs). Flicker noise of the pair is not included.
 
@@ -57,9 +57,9 @@ The search has its own testbench, `benches/sar_tb.sv`, which runs in Icarus arou
 
 ![Drawn core](doc/core-layout.png)
 
-`layout/core.py` draws the core with the kit's PCells through KLayout's Python and assembles it with gdstk. The NMOS and PMOS pairs are common-centroid with dummies, the tail DAC's units sit in a common-centroid array with dummies, and the varactor bank is mirror-symmetric about the tank axis, so outp and outn see the same routing. The drawn core measures about 239 um by 145 um (bounding box of `build/gds/vco_core.gds` from `make layout` at c32f166).
+`layout/core.py` draws the core with the kit's PCells through KLayout's Python and assembles it with gdstk. The NMOS and PMOS pairs are common-centroid with dummies, and the tail DAC's units sit in a common-centroid array with dummies. The varactor bank is three columns of three cells, fed by four tank lines (outp, outn, outp, outn) on Metal2 to Metal5 stacks under 10 um TopMetal1 and TopMetal2, so the mirror about the tank axis exchanges outp and outn as it does in the pair. The coil's pins (the outp and outn labels) sit on TopMetal2 at the top of the two inner lines, so the reactive current between the coil and the varactors stays in the bank's own lines, and narrow spines feed the fixed caps and the pair. The drawn core measures 239 um by 206 um (bounding box of `build/gds/vco_core.gds` from `make layout` at f301997).
 
-Each drawn leaf (vco_pair, vco_caps, vco_varactor and tail_dac) and the assembled vco_core has its own configuration under `signoff/`, which runs DRC, LVS and one row on the cell's extraction. Magic extracts the capacitance. It does not extract the kit's varactor, so `layout/extract.py` puts the varactors back into Magic's netlist. It also merges the parallel fingers that Magic writes as separate devices into one device with ng fingers, the form that the kit's MOS wrapper expects from an extractor. The macro's benches simulate these netlists of vco_pair, tail_dac, vco_varactor and vco_core. `layout/rules.py` measures two kit rules that the decks leave to the designer, the latch-up tie distance (LU.b) and the space beside wide metal.
+Each drawn leaf (vco_pair, vco_caps, vco_varactor and tail_dac) and the assembled vco_core has its own configuration under `signoff/`, which runs DRC, LVS and one row on the cell's extraction. Magic extracts the capacitance. It does not extract the kit's varactor, so `layout/extract.py` puts the varactors back into Magic's netlist. It also merges the parallel fingers that Magic writes as separate devices into one device with ng fingers, the form that the kit's MOS wrapper expects from an extractor. Magic's extraction here carries no resistance, so the script adds the routing resistance of outp and outn from the drawn metal and vias, with the sheet and via resistances of the kit's process specification, to the netlists of vco_pair, vco_varactor and vco_core. The nine varactors see 78 mohm (outp) and 84 mohm (outn) of common routing resistance at the kit's typical figures (note "Tank routing resistance"). The macro's benches simulate these netlists of vco_pair, tail_dac, vco_varactor and vco_core, and the tank bench reads the tank on the drawn core. `layout/rules.py` measures two kit rules that the decks leave to the designer, the latch-up tie distance (LU.b) and the space beside wide metal.
 
 Note that PSP gives a multi-finger device less capacitance than the same fingers as separate devices. With its devices off at ff_hot, the merged pair presents 267 fF of differential capacitance where Magic's split netlist presents 340 fF (AC runs of the extracted pair alone on 2026-12-24, recorded in the note "Merged fingers read less capacitance"). In the tank bench at ff_hot (`signoff sim signoff/bauvco.toml tank --corner ff_hot`, before and after the merge, 2026-12-24) this moves the lower band edge from 2.275 to 2.310 GHz, so the band would sit about 35 MHz lower if the split view were the right one. Which view is nearer to silicon has not been established. The configurations of the drawn cells themselves simulate Magic's split netlists.
 
