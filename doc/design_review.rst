@@ -85,7 +85,7 @@ The plan was reviewed before design work began, by reading and hand calculation,
    * - D3
      - The search keeps the largest code that reads below the trip, so the result lies up to one step below it.
      - Medium
-     - The references place the trip half a step above 0.80 V (0.823 V at tt).
+     - The references placed the trip half a step above 0.80 V (0.823 V at tt). E8 later lowered vrefp to 0.845 V.
      - top row amp_centred (0.72 to 0.88 V); det_trip_window.
    * - D4
      - With the code calibrated at vtune 0.6 V, ss_cold at vtune 0.1 V gave 0.626 V and ff_hot at 1.1 V gave 0.975 V.
@@ -140,7 +140,7 @@ The plan was reviewed before design work began, by reading and hand calculation,
    * - P3
      - The plan's trip equation had the wrong sign on the trough bias, so the planned references tripped at 1.14 V.
      - Medium
-     - Equation corrected to k A = vrefp - vrefn + vb + x. The references are 0.45 and 0.856 V.
+     - Equation corrected to k A = vrefp - vrefn + vb + x. The references were 0.45 and 0.856 V, and vrefp is now 0.845 V (E8).
      - det_trip row det_trip_window.
    * - P4
      - With en low the planned detector still drew 0.3 to 1.9 uA from vdd through its followers and averaging resistors.
@@ -201,8 +201,8 @@ The plan was reviewed before design work began, by reading and hand calculation,
    * - E8
      - At ss_cold the supply rise took the calibrated amplitude from 0.806 to 0.931 V, and a detector that trips 10 to 14 mV high would keep one code more, near 0.953 V.
      - Medium
-     - E8_FIX
-     - E8_COVER
+     - vrefp is lowered from 0.856 to 0.845 V, so the trip at ss_cold moved by the detector's +3 sigma (26 mV of amplitude from det_mc's 8.7 mV sigma, at 1.17 V of trip per volt of vrefp from det_trip) stays below 0.822 V, the amplitude that the supply's move to 1.32 V takes to 0.95 V. With vrefp at 0.856 + 0.022 V, top at ss_cold kept code 21 (0.830 V) and reached 0.958 V after the supply moved. With 0.850 + 0.022 V it kept code 20 (0.812 V) and reached 0.938 V, with its trip 2 mV under code 21. E8_FINAL
+     - top at ss_cold with vrefp moved by +22 mV, outside CI (below); top rows amp_centred and supply_moved_amplitude at every corner.
    * - E9
      - The DAC's range was judged only by the static proxy pair_voltage_limit, missed at ss_cold (0.592 V), while the staircase reached 0.983 V at code 31 there.
      - Low

@@ -32,7 +32,7 @@ The analog top is `ip/bauvco.sp`, with one block a file under `ip/`. Its digital
 | vtune | analog in | varactor wells, 0.1 to 1.1 V |
 | iref | analog in | 25 uA bias current into the macro |
 | vrefn | analog in | detector bias, 0.45 V |
-| vrefp | analog in | detector threshold, 0.856 V, set once at typical for a trip half a code step above 0.80 V |
+| vrefp | analog in | detector threshold, 0.845 V, set once for a trip near 0.80 V that leaves room for a +3 sigma detector and a supply rise at ss_cold |
 | en | digital in | high enables the macro, and a rising edge starts a calibration; low powers every block down |
 | clk | digital in | 50 MHz search clock |
 | lo_p, lo_n | digital out | buffered LO, rail to rail, for a load of 50 fF each |
@@ -41,7 +41,7 @@ The analog top is `ip/bauvco.sp`, with one block a file under `ip/`. Its digital
 
 ## Calibration and power-down
 
-When en rises, the search waits two clock cycles and then tries code 16 for eight cycles (160 ns), which gives the oscillator time to start from rest. Each further bit is tried for four cycles. The comparator is strobed in the last cycle of each trial, and the bit is kept if the amplitude reads below the trip. The search ends about 0.53 us after en with done high, and with railed high if it ended at code 0 or 31. Because the trip lies half a code step above 0.80 V, the result lands within about half a step of 0.80 V.
+When en rises, the search waits two clock cycles and then tries code 16 for eight cycles (160 ns), which gives the oscillator time to start from rest. Each further bit is tried for four cycles. The comparator is strobed in the last cycle of each trial, and the bit is kept if the amplitude reads below the trip. The search ends about 0.53 us after en with done high, and with railed high if it ended at code 0 or 31. The trip lies a little above 0.80 V (0.80 to 0.82 V from det_trip), so the result lands within about one step below it.
 
 With en low, the tail DAC's bit drivers and bias feed, nbias, the detector, the LO buffers and the dividers draw no current from vdd. The tail DAC's reference diode stays biased from the iref pin, whose current comes from outside the macro. A keep-alive unit of the tail DAC is on whenever en is high, so the tank's common mode sits near its working level before the first trial.
 

@@ -112,6 +112,8 @@ One run gave no value for its rows:
 |---|---|---|
 | comparator | ss_cold_bcs | The measures fall_time and rise_time found nothing, and the other figures rest on them. |
 
-The comparator run at ss_cold_bcs did complete its offset search, and the run log shows the search ending at 5.57 mV, outside the 4 mV bound. signoff recorded no value for either comparator row, because the delay measures that followed found no transition of q. Treat the offset at this corner as unknown until the run gives a figure.
+The comparator run at ss_cold_bcs did complete its offset search, and the run log shows the search ending at 5.57 mV, outside the 4 mV bound. signoff recorded no value for either comparator row, because the delay measures that followed found no transition of q.
+
+The cause was the bench's start from an operating point with the comparator's latch at mid-rail, and the NOR latch's state-dependent load on the StrongARM's outputs (note "Comparator offset came from its latch"). After the bench and the latch were mended, the comparator alone was run once more at this crossing (`signoff sim -j 1 benches/crossings/crossings.toml comparator --corner ss_cold_bcs` at a020587): the offset was 0.020 mV from above and -0.020 mV from below (0 mV, within the bisection's 0.039 mV step), and the decision took 1.77 ns, so both rows are met there. The other crossings were not run again.
 
 The earlier run at commit 1db0a54 also lost the tank at both ff crossings and idle at both ss_cold crossings. These were fixed as the notes "Tank bench hung at ff_hot and ss_hot" and "Idle current had no operating point at ss_cold" describe, and every one of those runs gave its figures here.
