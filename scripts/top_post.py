@@ -17,7 +17,9 @@ HOLD_SPAN = 40e-9
 SUPPLY_UP = 10e-9
 STROBE_SPAN = 2e-9
 SETTLE_SPACING = 4e-9
-INPUT_SPACING = 8e-9
+INPUT_SPACING = 16e-9
+INPUT_NOISE = 20e-6
+INPUT_RATIO = 0.9
 CODE_GLITCH = 0.2e-9
 TRIALS = 5
 TUNE_PLATEAUS = 5
@@ -82,6 +84,26 @@ def settled_mean(times, values, stop, spacing, span):
     return vm.settled_level(*levels)
 
 
+def input_settled(levels, number):
+    """Level that vpk - vrep settles to, from three window means 16 ns apart before the strobe.
+
+    The detector settles in two parts, a few nanoseconds through its filter and tens of
+    nanoseconds through its coupling and holds, so the windows are spread to see the slow part.
+    A drift that shrinks by less than a tenth in 16 ns cannot be extrapolated, and fails.
+    """
+    first, second, third = levels
+    step_one, step_two = second - first, third - second
+    if abs(step_one) < INPUT_NOISE and abs(step_two) < INPUT_NOISE:
+        return third
+    if step_one * step_two <= 0:
+        return third
+    ratio = step_two / step_one
+    if ratio >= INPUT_RATIO:
+        raise vm.MeasureError(f"trial {number}: vpk - vrep still drifts at its strobe "
+                              f"({step_one * 1e3:+.3f} then {step_two * 1e3:+.3f} mV in 16 ns), so its settled level is unknown")
+    return third + step_two * ratio / (1 - ratio)
+
+
 def search_trials(time, diff, inputs, code, strobe_edges, t_done):
     """Each trial's code, decision, and amplitude and comparator input at its strobe and settled.
 
@@ -116,7 +138,7 @@ def search_trials(time, diff, inputs, code, strobe_edges, t_done):
         }
         ends_before = [strobe - (2 - index) * INPUT_SPACING for index in range(3)]
         levels = [vm.window_average(time, inputs, stop - STROBE_SPAN, stop) for stop in ends_before]
-        trial["input_settled"] = vm.settled_level(*levels)
+        trial["input_settled"] = input_settled(levels, number)
         log(f"trial {number}: code {trial_code}, read {'above' if trial['above'] else 'below'}, "
             f"{trial['amp_strobe']:.4f} V at the strobe, settles to {trial['amp_settled']:.4f} V, "
             f"vpk - vrep {trial['input_strobe'] * 1e3:+.2f} mV at the strobe, settles to {trial['input_settled'] * 1e3:+.2f} mV")

@@ -298,3 +298,16 @@ def test_post_script_fails_on_truncated_raw(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "amp_v" not in result.stdout
+
+
+def test_comparator_input_still_drifting_at_its_strobe_fails():
+    # A ramp of vpk - vrep through one trial has no settled level to read
+    waves = synthetic_run()
+    time = waves["time"]
+    inside = (time >= TRIAL_STARTS[2]) & (time < TRIAL_STARTS[3])
+    ramp = np.zeros(len(time))
+    ramp[inside] = 1e5 * (time[inside] - TRIAL_STARTS[2])
+    waves["v(xdut.vpk)"] = waves["v(xdut.vpk)"] + ramp / 2
+    waves["v(xdut.vrep)"] = waves["v(xdut.vrep)"] - ramp / 2
+    with pytest.raises(vm.MeasureError, match="still drifts"):
+        top_post.measure(waves)
