@@ -201,7 +201,7 @@ The plan was reviewed before design work began, by reading and hand calculation,
    * - E8
      - At ss_cold the supply rise took the calibrated amplitude from 0.806 to 0.931 V, and a detector that trips 10 to 14 mV high would keep one code more, near 0.953 V.
      - Medium
-     - vrefp is lowered from 0.856 to 0.845 V, so the trip at ss_cold moved by the detector's +3 sigma (26 mV of amplitude from det_mc's 8.7 mV sigma, at 1.17 V of trip per volt of vrefp from det_trip) stays below 0.822 V, the amplitude that the supply's move to 1.32 V takes to 0.95 V. With vrefp at 0.856 + 0.022 V, top at ss_cold kept code 21 (0.830 V) and reached 0.958 V after the supply moved. With 0.850 + 0.022 V it kept code 20 (0.812 V) and reached 0.938 V, with its trip 2 mV under code 21. E8_FINAL
+     - vrefp is lowered from 0.856 to 0.845 V, so the trip at ss_cold moved by the detector's +3 sigma (26 mV of amplitude from det_mc's 8.7 mV sigma, at 1.17 V of trip per volt of vrefp from det_trip) stays below 0.822 V, the amplitude that the supply's move to 1.32 V takes to 0.95 V. With vrefp at 0.856 + 0.022 V, top at ss_cold kept code 21 (0.830 V) and reached 0.958 V after the supply moved. With 0.850 + 0.022 V it kept code 20 (0.812 V) and reached 0.938 V, with its trip 2 mV under code 21. With the adopted 0.845 + 0.022 V it kept code 20 (0.812 V), its in-circuit trip was 0.822 V, and the amplitude after the supply moved was 0.938 V (`signoff sim -j 1 signoff/bauvco.toml top --corner ss_cold --at vrefp_v=0.867` at b946be1, figures read again by the script of 7c7daf5).
      - top at ss_cold with vrefp moved by +22 mV, outside CI (below); top rows amp_centred and supply_moved_amplitude at every corner.
    * - E9
      - The DAC's range was judged only by the static proxy pair_voltage_limit, missed at ss_cold (0.592 V), while the staircase reached 0.983 V at code 31 there.
