@@ -285,8 +285,10 @@ def pair_devices(netlist):
         words = line.split()
         if len(words) < 6 or not words[0].lower().startswith("x") or words[5] not in found:
             continue
+        # The routing resistance leaves each device on a terminal node of its own (outp_nmos)
         channel = {words[1].lower(), words[3].lower()}
-        if channel & {"outp", "outn"} and rail[words[5]] in channel:
+        on_tank = any(re.fullmatch(r"out[pn](_\w+)?", node) for node in channel)
+        if on_tank and rail[words[5]] in channel:
             found[words[5]].add(" ".join(words[6:]))
     for model, lines in found.items():
         if len(lines) != 1:

@@ -198,3 +198,32 @@ def test_csv_spans_the_offsets(tmp_path):
     assert rows[0, 0] == pytest.approx(1e5) and rows[-1, 0] == pytest.approx(1e7)
     assert np.all(np.diff(rows[:, 1]) < 0)
     assert rows[-1, 1] - rows[0, 1] == pytest.approx(-40, abs=0.01)
+
+
+PAIR_WITH_ROUTING = """\
+.subckt vco_pair outp outn tail vbn vdd vss
+X0 outn_nmos gate2 tail vss sg13_lv_nmos w=60u l=0.13u ng=40
+X2 outn_pmos outp_gate vdd vdd sg13_lv_pmos w=200u l=0.13u ng=40
+X5 outp_nmos gate1 tail vss sg13_lv_nmos w=60u l=0.13u ng=40
+X7 outp_pmos outn_gate vdd vdd sg13_lv_pmos w=200u l=0.13u ng=40
+X89 tail tail tail vss sg13_lv_nmos w=3u l=0.13u ng=2
+Rroutp0 outp outp_nmos 5.09
+Rroutp1 outp outp_pmos 1.49
+.ends vco_pair
+"""
+
+
+def test_pair_devices_on_routing_terminals(tmp_path):
+    # Each device sits on a terminal node behind the routing resistance, and the dummy is skipped
+    path = tmp_path / "pair.spice"
+    path.write_text(PAIR_WITH_ROUTING)
+    devices = pn_est.pair_devices(path)
+    assert devices["sg13_lv_nmos"] == "w=60u l=0.13u ng=40"
+    assert devices["sg13_lv_pmos"] == "w=200u l=0.13u ng=40"
+
+
+def test_pair_devices_off_the_tank_fail(tmp_path):
+    path = tmp_path / "pair.spice"
+    path.write_text(PAIR_WITH_ROUTING.replace("outn_nmos", "drain2").replace("outp_nmos", "drain1"))
+    with pytest.raises(pn_est.EstimateError):
+        pn_est.pair_devices(path)
