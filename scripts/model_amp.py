@@ -117,19 +117,20 @@ def tank(folder, vdd):
               "xbiaspair biasp biasn biastail vbn vdd 0 vco_pair",
               "rbiascoil biasp biasn 3.016"]
 
-    # Load the tank under test with the pair switched off at the common mode
+    # Read the tank on the drawn core, with its pair and DAC off at the common mode
+    # Only the core's extraction holds the spines and the routing between the leaves,
+    # which move the resonance by tens of megahertz and the losses near onset with it.
     lines += ["vtune tunesource 0 0.6", "rtune tunesource vtune 1k",
               "xcoil outp outn coil",
-              "xvar outp outn vtune 0 vco_varactor",
-              "xcaps outp outn vco_caps",
-              "xpair outp outn pairoff pairoff pairoff 0 vco_pair",
+              "xirefcore irefcore ref_iref",
+              "xcore outp outn vtune 0 0 0 0 0 0 irefcore vbdcore pairoff pairoff 0 vco_core",
               "vpairoff pairoff 0 0.6",
               "rholdp outp pairoff 1meg",
               "rholdn outn pairoff 1meg",
               "itest outn outp dc 0 ac 1",
               ".control", "set num_threads=1",
               "foreach index 1 2 3 4 5 6 7 8 9",
-              "  altermod xvar.xv$index:dsubw tlevc = 1",
+              "  altermod xcore.xvaractor_xv$index:dsubw tlevc = 1",
               "end",
               "tran 1n 1u 0 10n uic",
               "let common = (v(biasp) + v(biasn)) / 2",
@@ -158,33 +159,31 @@ def coil_conductance(frequency):
     return COIL_R / (COIL_R ** 2 + reactance ** 2)
 
 
-def sine_drive(folder, vdd, code, frequency, stop):
-    """Fundamental current of the pair, tail DAC and tank capacitors under a growing sine.
+def sine_drive(folder, vdd, code, frequency, stop, name=None):
+    """Fundamental current of the drawn core (pair, tail DAC and tank capacitors) under a growing sine.
 
     The sine is applied across the tank by a floating source, so the common mode and
     the tail node move as they do in oscillation. Returns amplitude, in-phase current
     delivered to the tank and effective capacitance, one row per cycle.
     """
+    name = name or f"sine_{code}"
     lines = [f"pair under sine drive, code {code}"] + header() + [
         f"vsupply vdd 0 {vdd}", f"ven en 0 {vdd}", "xiref iref ref_iref"]
     lines += [f"vbit{index} b{index} 0 {vdd * bit}" for index, bit in enumerate(bits(code))]
-    lines += ["xdac tail b0 b1 b2 b3 b4 en iref vbd vdd 0 tail_dac",
+    lines += ["xcore outp outn vtune b0 b1 b2 b3 b4 en iref vbd vbn vdd 0 vco_core",
               "xnbias vbn en vbd vdd 0 nbias",
-              "xpair outp outn tail vbn vdd 0 vco_pair",
               f"vtune vtune 0 {VTUNE}",
-              "xvar outp outn vtune 0 vco_varactor",
-              "xcaps outp outn vco_caps",
               f"bdrive outp outn v = {SINE_PEAK} * time / {stop} * sin(2 * pi * {frequency} * time)",
               ".option reltol=1e-3 method=trap",
               ".control", "set num_threads=1",
               "foreach index 1 2 3 4 5 6 7 8 9",
-              "  altermod xvar.xv$index:dsubw tlevc = 1",
+              "  altermod xcore.xvaractor_xv$index:dsubw tlevc = 1",
               "end",
               f"tran 2p {stop} 0 5p",
-              f"wrdata sine_{code}.txt i(bdrive) v(outp, outn)",
+              f"wrdata {name}.txt i(bdrive) v(outp, outn)",
               ".endc", ".end"]
-    run(folder, f"sine_{code}", lines)
-    return read_sine(os.path.join(folder, f"sine_{code}.txt"), frequency, stop)
+    run(folder, name, lines)
+    return read_sine(os.path.join(folder, f"{name}.txt"), frequency, stop)
 
 
 def read_sine(path, frequency, stop):
@@ -390,9 +389,22 @@ def main():
     large_c = {}
     for code, stop in SINE_CODES.items():
         rows = sine_drive(folder, vdd, code, frequency, stop)
+        drive_frequency = frequency
         targets[code] = balance(rows)
+
+        # Drive a code without balance again at the frequency of its own small-signal capacitance
+        # The tank's resonance with the pair off lies 50 to 70 MHz above the oscillation, and
+        # next to onset the balance is flat enough that the varactors' extra loss there decides it.
+        if targets[code] == 0:
+            own = float(np.median(rows[rows[:, 0] < 0.2, 2])) if (rows[:, 0] < 0.2).any() else 0.0
+            if own > 0:
+                drive_frequency = 1 / (2 * math.pi * math.sqrt(COIL_L * own))
+                print(f"model_amp: code {code} found no balance at {frequency / 1e9:.4f} GHz, "
+                      f"driving again at {drive_frequency / 1e9:.4f} GHz", flush=True)
+                rows = sine_drive(folder, vdd, code, drive_frequency, stop, f"sine_{code}_own")
+                targets[code] = balance(rows)
         first = rows[np.argmin(np.abs(rows[:, 0] - 0.05))]
-        small[code] = first[1] / first[0] + 1 / rp - coil_conductance(frequency)
+        small[code] = first[1] / first[0] + 1 / rp - coil_conductance(drive_frequency)
         large_c[code] = float(np.interp(0.8, rows[:, 0], rows[:, 2])) if rows[:, 0].max() > 0.8 else None
         print(f"model_amp: code {code} sine balance {targets[code]:.4f} V, small-signal pair {small[code] * 1e3:.2f} mS",
               flush=True)
@@ -410,7 +422,17 @@ def main():
     slope, offset = np.polyfit(np.log(modelled[codes] / 1e-3), np.log([small[code] for code in SINE_CODES]), 1)
     gm_exponent = float(min(max(slope, 0.0), 1.0))
     gm_1ma = float(math.exp(offset))
-    fit_error, current_gain, a_lim, clip_order = fit_drive(targets, modelled, rp, gm_1ma, gm_exponent)
+
+    # Fit the large-signal terms to the codes that the drive finds oscillating
+    # Next to onset the balance is flat, and a drive at the tank's small-signal resonance
+    # can find no surplus at a code where the core oscillates (code 3 at ss_hot and ff_hot).
+    # Such a code gives no amplitude to fit, so the onset there comes from g0 alone.
+    driven = {code: value for code, value in targets.items() if value > 0}
+    for code in sorted(set(targets) - set(driven)):
+        print(f"model_amp: code {code} left out of the large-signal fit, because its drive found no balance", flush=True)
+    if len(driven) < 4:
+        raise BenchError(f"only {len(driven)} driven codes oscillate, too few to fit")
+    fit_error, current_gain, a_lim, clip_order = fit_drive(driven, modelled, rp, gm_1ma, gm_exponent)
     shift = [value - capacitance[middle] for value in large_c.values() if value is not None]
     c_shift = float(np.mean(shift)) if shift else 0.0
     c_mid = float(np.interp(VTUNE, tune, capacitance)) + c_shift

@@ -38,3 +38,9 @@ The err_ratio of 0.420 at tt and 0.168 at ff_hot in the CI run of eca452f are lo
 ## Code 31 must settle
 
 The staircase starts at code 31 from rest, and the noise seed gives the core a start of about 75 ns at ss_cold. With the first step 100 ns long, the envelope was still falling by 0.7 mV/ns at its end, and code 31 read 0.983 V. A staircase run at ss_cold alone, with a 500 ns first step (a scratch change of model_amp, not committed), shows that the envelope settles at 0.978 V by about 115 ns and holds there to within 1 mV up to 500 ns. The first step is now 150 ns. amp_code31_v is the staircase's settled amplitude at code 31 and is printed for the range row (at least 0.95 V). ss_cold has 28 mV of margin. You should rerun it once the tank routing's series resistance is in the extraction, because a lower Rp lowers this amplitude.
+
+## Tank redraw: no balance at code 3
+
+After the tank was redrawn (note "Tank routing resistance"), the CI run of 67ba58c missed model_amplitude at ss_hot (1.78 at code 6) and ff_hot (1.51 at code 3). At both corners the sine drive at code 3 found no surplus at any amplitude, 3 to 7 uA short of the coil's loss between 0.02 and 0.08 V, while the extracted core oscillates there at 0.074 V (ss_hot) and 0.081 V (ff_hot). The fit then had to hold code 3 near zero, which moved the onset late and took current_gain down to 1.14 at ss_hot, so the model read 18% low at codes 4 to 12.
+
+The drive runs at the tank's small-signal resonance (2.572 GHz at ss_hot), which lies about 70 MHz above the oscillation, and next to onset the balance is flat, so a few percent of loss decides it. Two changes were made. The tank AC run and the sine drive now use the drawn core, as the staircase does, in place of the leaves, which lack the spines and the routing between them. A code whose drive finds no balance is left out of the large-signal fit, and the onset there comes from the small-signal law alone, because a zero gives no amplitude to fit. With both, `signoff sim -j 1 signoff/bauvco.toml model_amp --corner ss_hot` gives err_ratio 0.313 (code 5), with code 3 still left out.
