@@ -24,8 +24,9 @@ TUNE_POINTS = (0.1, 0.35, 0.6, 0.85, 1.1)
 # Codes driven by a sine, spread to cover onset, mid-range and the voltage limit, with the
 # time that the drive takes to grow to its peak
 # Near onset the balance is flat, and a drive grown over 60 ns outran the common mode and
-# tail at ff_hot, so that code 3 read no oscillation where the core gives 0.116 V.
-SINE_CODES = {3: 150e-9, 4: 150e-9, 6: 150e-9, 10: 60e-9, 16: 60e-9, 24: 60e-9, 31: 60e-9}
+# tail at ff_hot, so that code 3 read no oscillation where the core gives 0.116 V. On the
+# redrawn tank the same happened over 150 ns at ss_hot and ff_hot, so code 3 grows over 400 ns.
+SINE_CODES = {3: 400e-9, 4: 150e-9, 6: 150e-9, 10: 60e-9, 16: 60e-9, 24: 60e-9, 31: 60e-9}
 SINE_PEAK = 1.4
 
 # Staircase dwell, longer near onset where the envelope grows and decays slowly
@@ -389,22 +390,9 @@ def main():
     large_c = {}
     for code, stop in SINE_CODES.items():
         rows = sine_drive(folder, vdd, code, frequency, stop)
-        drive_frequency = frequency
         targets[code] = balance(rows)
-
-        # Drive a code without balance again at the frequency of its own small-signal capacitance
-        # The tank's resonance with the pair off lies 50 to 70 MHz above the oscillation, and
-        # next to onset the balance is flat enough that the varactors' extra loss there decides it.
-        if targets[code] == 0:
-            own = float(np.median(rows[rows[:, 0] < 0.2, 2])) if (rows[:, 0] < 0.2).any() else 0.0
-            if own > 0:
-                drive_frequency = 1 / (2 * math.pi * math.sqrt(COIL_L * own))
-                print(f"model_amp: code {code} found no balance at {frequency / 1e9:.4f} GHz, "
-                      f"driving again at {drive_frequency / 1e9:.4f} GHz", flush=True)
-                rows = sine_drive(folder, vdd, code, drive_frequency, stop, f"sine_{code}_own")
-                targets[code] = balance(rows)
         first = rows[np.argmin(np.abs(rows[:, 0] - 0.05))]
-        small[code] = first[1] / first[0] + 1 / rp - coil_conductance(drive_frequency)
+        small[code] = first[1] / first[0] + 1 / rp - coil_conductance(frequency)
         large_c[code] = float(np.interp(0.8, rows[:, 0], rows[:, 2])) if rows[:, 0].max() > 0.8 else None
         print(f"model_amp: code {code} sine balance {targets[code]:.4f} V, small-signal pair {small[code] * 1e3:.2f} mS",
               flush=True)

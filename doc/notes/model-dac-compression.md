@@ -43,4 +43,8 @@ The staircase starts at code 31 from rest, and the noise seed gives the core a s
 
 After the tank was redrawn (note "Tank routing resistance"), the CI run of 67ba58c missed model_amplitude at ss_hot (1.78 at code 6) and ff_hot (1.51 at code 3). At both corners the sine drive at code 3 found no surplus at any amplitude, 3 to 7 uA short of the coil's loss between 0.02 and 0.08 V, while the extracted core oscillates there at 0.074 V (ss_hot) and 0.081 V (ff_hot). The fit then had to hold code 3 near zero, which moved the onset late and took current_gain down to 1.14 at ss_hot, so the model read 18% low at codes 4 to 12.
 
-The drive runs at the tank's small-signal resonance (2.572 GHz at ss_hot), which lies about 70 MHz above the oscillation, and next to onset the balance is flat, so a few percent of loss decides it. Two changes were made. The tank AC run and the sine drive now use the drawn core, as the staircase does, in place of the leaves, which lack the spines and the routing between them. A code whose drive finds no balance is left out of the large-signal fit, and the onset there comes from the small-signal law alone, because a zero gives no amplitude to fit. With both, `signoff sim -j 1 signoff/bauvco.toml model_amp --corner ss_hot` gives err_ratio 0.313 (code 5), with code 3 still left out.
+The drive runs at the tank's small-signal resonance (2.572 GHz at ss_hot), which lies about 70 MHz above the oscillation, and next to onset the balance is flat, so a few percent of loss decides it. Three changes were tried.
+
+- The tank AC run and the sine drive use the drawn core, as the staircase does, in place of the leaves, which lack the spines and the routing between them. A code whose drive finds no balance is left out of the large-signal fit, because a zero gives no amplitude to fit, and the onset there comes from the small-signal law alone. ss_hot then gave err_ratio 0.313 (code 5), but ff_hot gave 1.59, with the model at 0.034 V against 0.081 V at code 3 (`signoff sim -j 1 signoff/bauvco.toml model_amp --corner CORNER`, one corner at a time).
+- A code without balance was driven again at the frequency of its own small-signal capacitance (2.381 GHz in place of 2.413 GHz at ff_hot). It still found no balance, and its small-signal conductance, now taken against the coil's loss at the lower frequency, moved the onset later, so ff_hot gave 2.71. This change was not kept.
+- Code 3's drive grows over 400 ns in place of 150 ns, so the common mode and the tail keep up with the amplitude near onset. ff_hot then finds 0.0696 V at code 3 (core 0.0813 V) and gives err_ratio 0.585 (code 3). The core's envelope at code 3 on that staircase settles from 0.194 V to 0.081 V over the 60 ns dwell and moves by under 0.5 mV in its last 10 ns, so the core's figure is a settled oscillation. The first change stays as a fallback.
