@@ -161,7 +161,7 @@ The plan was reviewed before design work began, by reading and hand calculation,
    * - E1
      - model_amplitude missed at ss_cold, code 2 (1.654 against 1.0). The model's DAC was a linear least-squares fit of bit currents, while the DAC's full scale sits about 15% below 32 units, so code 2 was modelled at 0.328 mA against 0.301 mA and the onset came a code early.
      - Medium
-     - The model counts the units that are on and compresses their current, I = N i_unit / (1 + sqrt(N i_unit / i_half)). model_amp fits the two parameters from the DAC's 32 operating points at the same corner, never from the staircase (note "Model's tail DAC compresses").
+     - The model counts the units that are on and compresses their current, I = N i_unit / (1 + sqrt(N i_unit / i_half)). model_amp fits the two parameters from the DAC's 32 operating points at the same corner, never from the staircase. After the tank redraw, the tank AC run and the sine drive read the drawn core, and code 3's drive grows over 400 ns, because at ss_hot and ff_hot a 150 ns drive found no balance where the core oscillates at 0.07 to 0.08 V (note "Model's tail DAC compresses").
      - model_amp row model_amplitude; pytest case test_fit_dac_recovers_the_law.
    * - E2
      - The comparator bench gave 2.56 mV of offset at ss_cold, and 5.57 mV with no decision at 2.5 mV of overdrive at ss_cold_bcs.
@@ -262,3 +262,13 @@ The figures below were measured on an 8-core machine on 2026-12-24.
      - 1.3 s and 56 s CPU
    * - whole CI on a clean clone of e33c2d8 (``.ci/run``), with pn_est, model_amp, sar_tb, sar_flow and four planted faults
      - 1395 s wall
+   * - top at tt, 0.955 us with the pushing steps in the hold (``signoff sim -j 1 signoff/bauvco.toml top --corner tt`` at c947473, first drawn core)
+     - 10.4 min CPU
+   * - top at ss_cold with vrefp moved (``--at vrefp_v=0.867``, redrawn core)
+     - 10.1 min CPU
+   * - det_trip with the strobe at 210 ns, pure tone only (``--at strobe_at=210n --at cases=1``)
+     - about 2 min CPU a corner
+   * - model_amp at ff_hot, on the drawn core with code 3's drive over 400 ns (``signoff sim -j 1``)
+     - 8.2 min CPU
+   * - whole CI on a clean clone of 67ba58c (``.ci/run``), SIGNOFF FAIL on pn_estimate and model_amplitude
+     - 1223 s wall

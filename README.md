@@ -65,47 +65,55 @@ Note that PSP gives a multi-finger device less capacitance than the same fingers
 
 ## Results
 
-Every figure below is from the run of `.ci/run` on a clean clone of commit eca452f on 2026-12-24 (`signoff run signoff/bauvco.toml`, 897 s for its rows on 8 cores). Its verdict was SIGNOFF FAIL, only because the model_amplitude miss at ss_cold was not yet in `signoff/pending`. The CI run of e33c2d8, which differs only in `signoff/pending`, the planted faults and the documents, gave the same figures, SIGNOFF OPEN with every failure on the pending list, and exit 0 after 1395 s of wall time on 8 cores. The figures of the rows that the CI runs of c32f166 and 0294ef7 already had are unchanged. The view column says what was simulated. "Extracted core" means that vco_pair, vco_varactor, vco_caps and tail_dac ran as the drawn core's extraction, with the routing between them, while the detector, comparator, nbias, LO path and pin buffers ran from their schematics. The calibrated code, f_mid away from tt and the common-mode second harmonic are printed by the top bench and judged by no row.
+Every figure below is from the run of `.ci/run` on a clean clone of commit ab1b321 on 2026-12-24 (`signoff run signoff/bauvco.toml`, 1306 s for its rows and 322 s for its planted faults on 8 cores). CI ended with exit 0 after 1769 s of wall time. bauvco was SIGNOFF OPEN with its only failure, pair_voltage_limit at ss_cold, on the pending list, and the drawn cells were SIGNOFF PASS. The view column says what was simulated. "Extracted core" means that vco_pair, vco_varactor, vco_caps and tail_dac ran as the drawn core's extraction, with the routing between them and the tank nets' routing resistance, while the detector, comparator, nbias, LO path and pin buffers ran from their schematics. The calibrated code, the in-circuit trip, f_mid away from tt and the common-mode second harmonic are printed by the top bench and judged by no row.
 
 | figure | view | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| calibrated code | extracted core | | 15 | 19 | 17 | 13 |
-| amplitude, differential peak (V) | extracted core | 0.72 to 0.88 | 0.807 | 0.806 | 0.810 | 0.779 |
-| largest strobe error over the trials (mV) | extracted core | at most 10 | 0.37 | 0.16 | 2.06 | 0.17 |
-| amplitude at 2.400 GHz (V) | extracted core | 0.65 to 0.95 | 0.799 | 0.774 | 0.776 | 0.799 |
-| amplitude at 2.4835 GHz (V) | extracted core | 0.65 to 0.95 | 0.832 | 0.806 | 0.805 | 0.839 |
-| amplitude after the supply moves (V) | extracted core | 0.65 to 0.95 | 0.852 (1.32 V) | 0.931 (1.32 V) | 0.928 (1.32 V) | 0.710 (1.08 V) |
-| f at vtune 0.6 V (GHz) | extracted core | 2.400 to 2.4835 at tt | 2.4181 | 2.4816 | 2.4961 | 2.3609 |
-| f at vtune 0.1 V (GHz) | extracted core | at most 2.400 | 2.3275 | 2.3547 | 2.3744 | 2.2941 |
-| f at vtune 1.1 V (GHz) | extracted core | at least 2.4835 | 2.6505 | 2.7378 | 2.7287 | 2.5545 |
+| calibrated code | extracted core | | 15 | 19 | 17 | 14 |
+| amplitude, differential peak (V) | extracted core | 0.72 to 0.88 | 0.788 | 0.792 | 0.787 | 0.791 |
+| in-circuit trip (V) | extracted core | | 0.805 | 0.797 | 0.799 | 0.802 |
+| largest strobe error, vpk - vrep referred to amplitude (mV) | extracted core | at most 10 | 0.87 | 2.38 | 8.17 | 0.47 |
+| first trial settled before its strobe (ns) | extracted core | at least 20 | 138 | 125 | 136 | 141 |
+| amplitude at 2.400 GHz (V) | extracted core | 0.65 to 0.95 | 0.776 | 0.757 | 0.749 | 0.806 |
+| amplitude at 2.4835 GHz (V) | extracted core | 0.65 to 0.95 | 0.810 | 0.790 | 0.780 | 0.844 |
+| amplitude after the supply moves (V) | extracted core | 0.65 to 0.95 | 0.832 (1.32 V) | 0.917 (1.32 V) | 0.902 (1.32 V) | 0.717 (1.08 V) |
+| f at vtune 0.6 V (GHz) | extracted core | 2.400 to 2.4835 at tt | 2.4260 | 2.4890 | 2.5016 | 2.3703 |
+| f at vtune 0.1 V (GHz) | extracted core | at most 2.400 | 2.3384 | 2.3659 | 2.3839 | 2.3040 |
+| f at vtune 1.1 V (GHz) | extracted core | at least 2.4835 | 2.6514 | 2.7375 | 2.7272 | 2.5590 |
 | calibration settled (us after en) | extracted core | at most 1.0 | 0.527 | 0.527 | 0.527 | 0.527 |
-| divider toggling (us after en) | extracted core | at most 1.0 | 0.055 | 0.085 | 0.062 | 0.371 |
-| calibrated supply current (mA) | extracted core | at most 5.0 at tt | 4.04 | 3.66 | 3.86 | 4.35 |
-| tank common-mode second harmonic (mV) | extracted core | | 14.2 | 32.0 | 21.5 | 51.1 |
-| supply pushing (MHz/V, stretch) | extracted core | at most 20 | 228 | 324 | 288 | 238 |
-| supply current with en low (uA) | extracted core | at most 5 | 0.15 | 0.11 | 0.17 | 0.71 |
-| phase noise at 1 MHz, estimate (dBc/Hz) | extracted core | at most -112 (stretch -118) | -119.8 | -118.9 | -118.9 | -120.1 |
-| model amplitude error over max(10%, 30 mV), worst code | model against extracted core | at most 1 | 0.42 | 1.65 | 0.76 | 0.17 |
-| tank Rp at vtune 0.1 V (ohm) | extracted leaves | at least 230 | 264 | 272 | 281 | 257 |
-| tank Q at vtune 0.1 V | extracted leaves | at least 7.5 | 8.85 | 9.01 | 9.20 | 8.76 |
-| 2 (Vcm - V(tail)) at code 31 (V) | extracted pair and DAC | at least 0.65 | 0.925 | 0.592 | 0.670 | 1.299 |
-| DAC full-scale change for V(tail) +-30 mV (%) | extracted pair and DAC | at most 10 | 5.8 | 6.7 | 8.5 | 5.4 |
-| DAC full scale (mA) | extracted DAC | | 3.50 | 2.82 | 3.34 | 4.05 |
-| worst DAC code step settling (ns) | extracted DAC | at most 10 | 4.36 | 3.78 | 2.82 | 5.80 |
-| detector trip amplitude (V) | schematic | 0.75 to 0.85 | 0.823 | 0.815 | 0.815 | 0.830 |
-| trip shift for a 40 mV common-mode second harmonic (mV) | schematic | at most 15 | 6.1 | 5.2 | 6.1 | 8.9 |
-| comparator offset (mV) | schematic | -4 to 4 | 0.45 | 2.56 | 0.25 | 0.37 |
+| divider toggling (us after en) | extracted core | at most 1.0 | 0.055 | 0.087 | 0.062 | 0.053 |
+| calibrated supply current (mA) | extracted core | at most 5.0 at tt | 4.04 | 3.67 | 3.87 | 4.49 |
+| tank common-mode second harmonic (mV) | extracted core | | 13.2 | 31.5 | 21.7 | 50.0 |
+| supply pushing (MHz/V, stretch) | extracted core | at most 20 | 247 | 337 | 298 | 207 |
+| frequency drift within a pushing window (MHz/V) | extracted core | at most 5 | 1.26 | 0.44 | 0.41 | 1.49 |
+| supply current with en low (uA) | extracted core | at most 5 | 0.15 | 0.11 | 0.17 | 0.72 |
+| phase noise at 1 MHz, estimate (dBc/Hz) | extracted core | at most -112 (stretch -118) | -119.5 | -118.7 | -118.6 | -119.9 |
+| model amplitude error over max(10%, 30 mV), worst code | model against extracted core | at most 1 | 0.47 | 0.49 | 0.74 | 0.59 |
+| amplitude at code 31 (V) | extracted core alone | at least 0.95 | 1.066 | 0.966 | 0.983 | 1.149 |
+| tank Rp at vtune 0.1 V (ohm) | extracted core | at least 230 | 256 | 266 | 269 | 249 |
+| tank Q at vtune 0.1 V | extracted core | at least 7.5 | 8.54 | 8.78 | 8.80 | 8.42 |
+| tank Rp at vtune 1.1 V (ohm) | extracted core | at least 230 | 352 | 384 | 370 | 320 |
+| tank Q at vtune 1.1 V | extracted core | at least 7.5 | 10.10 | 10.66 | 10.35 | 9.58 |
+| 2 (Vcm - V(tail)) at code 31 (V) | extracted pair and DAC | at least 0.65 | 0.926 | 0.593 | 0.670 | 1.299 |
+| DAC full-scale change for V(tail) +-30 mV (%) | extracted pair and DAC | at most 10 | 5.9 | 6.7 | 8.5 | 5.5 |
+| worst DAC code step settling (ns) | extracted DAC | at most 10 | 4.36 | 3.79 | 2.78 | 5.80 |
+| detector trip amplitude (V) | schematic | 0.75 to 0.85 | 0.811 | 0.803 | 0.803 | 0.818 |
+| trip shift for a 40 mV common-mode second harmonic (mV) | schematic | at most 15 | 6.1 | 5.2 | 7.0 | 7.0 |
+| comparator offset (mV) | schematic | -4 to 4 | 0.00 | 0.00 | 0.00 | 0.00 |
+| comparator decision at 5 mV (ns) | schematic | at most 5 | 0.77 | 1.78 | 1.44 | 0.48 |
 | LO bias loop phase margin (deg) | schematic | at least 60 | 81.4 | 79.4 | 82.1 | 83.7 |
 
-The mismatch rows ran on fixed seeds in the same CI run. The detector's trip amplitude has a sigma of 8.7 mV over 40 samples at tt (limit 25 mV). The smallest tail DAC code step over 20 samples at tt is 0.935 LSB, so every step is positive. The lowest V(tail) over 20 samples of nbias is 0.137 V at ss_cold (limit 0.12 V).
+The mismatch rows ran on fixed seeds in the same CI run. The detector's trip amplitude has a sigma of 8.3 mV over 40 samples at tt (limit 25 mV). The smallest tail DAC code step over 20 samples at tt is 0.935 LSB, so every step is positive. The lowest V(tail) over 20 samples of nbias is 0.137 V at ss_cold (limit 0.12 V).
 
-Every row is met at every corner except model_amplitude and pair_voltage_limit at ss_cold. pair_voltage_limit is a static proxy that stands in `signoff/pending` with four recorded attempts, while the whole circuit calibrates to 0.806 V there. model_amplitude misses at ss_cold at code 2, the code at the edge of oscillation (model 0.063 V, core 0.014 V), and stands in `signoff/pending` with its three recorded attempts. The pushing stretch row is missed, because the tank common mode follows the supply. The search's testbench gives no failure and no unknown output after reset, and the routed search logic has 0.865 ns of setup slack and 0.112 ns of hold slack over the slow and fast corners with a 5% derate, with no route violation. `signoff/pending` lists every open item, including the comparator's miss at the ss_cold_bcs crossing (`doc/crossings.md`). The datasheet is `doc/datasheet.md`.
+Every row is met at every corner except pair_voltage_limit at ss_cold, a static proxy that stands in `signoff/pending` with four recorded attempts, while the whole circuit calibrates to 0.792 V there and the staircase reaches 0.966 V at code 31. The pushing stretch row is missed, because the tank common mode follows the supply. The largest strobe error, 8.17 mV at ss_hot, belongs to the trial at code 24, 107 mV above the trip, where vpk - vrep still rose by about 0.2 mV every 4 ns at the strobe. The search's testbench gives no failure and no unknown output after reset, and the routed search logic has 0.865 ns of setup slack and 0.112 ns of hold slack over the slow and fast corners with a 5% derate, with no route violation. All three planted faults of the macro's configuration were caught. `signoff/pending` lists every open item. The datasheet is `doc/datasheet.md`.
 
-The top bench takes 9.0 minutes of CPU at tt on the extracted core (`signoff sim signoff/bauvco.toml top --corner tt`, 0.905 us of transient). Its frequencies read 3 to 5 MHz low against a 5 ps step ceiling (top at tt at both ceilings, 2026-12-24, in the note "Top bench overran its time-out").
+With vrefp moved by the detector's +3 sigma trip shift (22 mV), top at ss_cold calibrates to code 20 (0.812 V) and reaches 0.938 V after the supply moves to 1.32 V (`signoff sim -j 1 signoff/bauvco.toml top --corner ss_cold --at vrefp_v=0.867`, outside CI, recorded in the design review under E8).
+
+The top bench takes about 10.4 minutes of CPU at tt on the extracted core (`signoff sim signoff/bauvco.toml top --corner tt`, 0.955 us of transient). Its frequencies read 3 to 5 MHz low against a 5 ps step ceiling (top at tt at both ceilings, 2026-12-24, in the note "Top bench overran its time-out").
 
 ## Running it
 
-You need ngspice 45 with d_cosim and the Icarus library, Icarus Verilog, OpenVAF, Magic, KLayout, OpenROAD with Yosys and OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with NumPy and pytest, gdstk and the klayout module in `$PYTHON_EXE`, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run whose last line reads SIGNOFF PASS is signed off. The datasheet's plots also need matplotlib.
+You need ngspice 45 with d_cosim and the Icarus library, Icarus Verilog, OpenVAF, Magic, KLayout, OpenROAD with Yosys and OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with NumPy, pytest and the klayout module, gdstk, NumPy and the klayout module (0.30.2 or later, for its resistance extractor) in `$PYTHON_EXE`, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run whose last line reads SIGNOFF PASS is signed off. The datasheet's plots also need matplotlib.
 
 | command | what it does |
 |---|---|
