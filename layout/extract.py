@@ -287,7 +287,7 @@ def merge_fingers(devices):
 
 
 # Sheet resistance (ohm a square) at the kit's lowest, target and highest figures, and its temperature coefficient
-# From the kit's SG13G2 Process Specification Rev. 1.2 (libs.doc/doc/SG13G2_os_process_spec.pdf), section 2.13
+# From the kit's SG13G2 Process Specification Rev. 1.2, section 2.13
 # "Resistances, Line Width Deltas, Temperature Coefficients": RSMET1 to RSMET5, RSTM1, RSTM2 and TC1RSMET1 to TC1RSTM2.
 GATPOLY, MIM, VMIM = (5, 0), (36, 0), (129, 0)
 TOPMETAL1, METAL5 = (126, 0), (67, 0)
