@@ -272,3 +272,5 @@ The figures below were measured on an 8-core machine on 2026-12-24.
      - 8.2 min CPU
    * - whole CI on a clean clone of 67ba58c (``.ci/run``), SIGNOFF FAIL on pn_estimate and model_amplitude
      - 1223 s wall
+   * - whole CI on a clean clone of ab1b321 (``.ci/run``), SIGNOFF OPEN with every failure on the pending list
+     - 1769 s wall (signoff's rows 1306 s, its planted faults 322 s)
