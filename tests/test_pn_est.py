@@ -200,17 +200,12 @@ def test_csv_spans_the_offsets(tmp_path):
     assert rows[-1, 1] - rows[0, 1] == pytest.approx(-40, abs=0.01)
 
 
-PAIR_WITH_ROUTING = """\
-.subckt vco_pair outp outn tail vbn vdd vss
-X0 outn_nmos gate2 tail vss sg13_lv_nmos w=60u l=0.13u ng=40
-X2 outn_pmos outp_gate vdd vdd sg13_lv_pmos w=200u l=0.13u ng=40
-X5 outp_nmos gate1 tail vss sg13_lv_nmos w=60u l=0.13u ng=40
-X7 outp_pmos outn_gate vdd vdd sg13_lv_pmos w=200u l=0.13u ng=40
-X89 tail tail tail vss sg13_lv_nmos w=3u l=0.13u ng=2
-Rroutp0 outp outp_nmos 5.09
-Rroutp1 outp outp_pmos 1.49
-.ends vco_pair
-"""
+# The same pair behind the tank routing's resistance, with its devices on terminal nodes and a dummy
+PAIR_WITH_ROUTING = (PAIR_NETLIST
+                     .replace("X0 outn ", "X0 outn_nmos ").replace("X5 outp ", "X5 outp_nmos ")
+                     .replace("X2 outn outp ", "X2 outn_pmos outp_gate ").replace("X7 outp outn ", "X7 outp_pmos outn_gate ")
+                     .replace(".ends", "X89 tail tail tail vss sg13_lv_nmos w=3u l=0.13u ng=2\n"
+                              "Rroutp0 outp outp_nmos 5.09\nRroutp1 outp outp_pmos 1.49\n.ends"))
 
 
 def test_pair_devices_on_routing_terminals(tmp_path):
