@@ -109,7 +109,7 @@ Every row is met at every corner except pair_voltage_limit at ss_cold, a static 
 
 With vrefp moved by the detector's +3 sigma trip shift (22 mV), top at ss_cold calibrates to code 20 (0.812 V) and reaches 0.938 V after the supply moves to 1.32 V (`signoff sim -j 1 signoff/bauvco.toml top --corner ss_cold --at vrefp_v=0.867`, outside CI, recorded in the design review under E8).
 
-The top bench takes about 10.4 minutes of CPU at tt on the extracted core (`signoff sim signoff/bauvco.toml top --corner tt`, 0.955 us of transient). Its frequencies read 3 to 5 MHz low against a 5 ps step ceiling (top at tt at both ceilings, 2026-12-24, in the note "Top bench overran its time-out").
+The top bench took 10.4 minutes of CPU at tt on the first drawn core (`signoff sim -j 1 signoff/bauvco.toml top --corner tt` at c947473, 0.955 us of transient), and 10.1 minutes at ss_cold on the redrawn core (the vrefp run above). Its frequencies read 3 to 5 MHz low against a 5 ps step ceiling (top at tt at both ceilings, 2026-12-24, in the note "Top bench overran its time-out").
 
 ## Running it
 
