@@ -265,3 +265,87 @@ class Sheet:
         centre = mos.strip(index)
         self.box(METAL1, centre - 0.13, max(y0 - 0.05, mos.y), centre + 0.13, min(y1 + 0.05, mos.top))
         self.cuts(VIA1, centre - 0.095, max(y0, mos.y + 0.05), centre + 0.095, min(y1, mos.top - 0.05), 0.19, 0.22)
+
+
+# Interdigitated rows of minimum-length fingers
+
+ROW_LENGTH = 0.13
+ROW_PITCH = ROW_LENGTH + PITCH_OVER_LENGTH
+
+
+def row_width(fingers):
+    return ROW_PITCH * fingers + 0.3
+
+
+def finger_nets(units, source, drains, gates, dummy):
+    """Gate and source/drain nets along a row: a dummy at each end, then two fingers per unit."""
+    gate_nets = [dummy] + [gates[unit] for unit in units for _ in range(2)] + [dummy]
+    strip_nets = [dummy, source]
+    for unit in units:
+        strip_nets += [drains[unit], source]
+    strip_nets.append(dummy)
+    return gate_nets, strip_nets
+
+
+def draw_row(sheet, kit, kind, finger_width, units, nets, tracks, x0, y0):
+    """One interdigitated row from a single PCell, its fingers wired by gate bars and Metal2 tracks.
+
+    Unit A gates are contacted above the active and unit B gates below, so each
+    side carries one gate net on a Metal1 bar. Dummies tie to their own outer strip.
+    """
+    gate_nets, strip_nets = nets
+    fingers = len(gate_nets)
+    device = kit.device(kind, w=f"{snap(finger_width * fingers):g}u", l="0.13u", ng=fingers)
+    sheet.place(device, x0, y0)
+    height = finger_width
+
+    # Widen every strip for its vias
+    strip_centres = [x0 + 0.15 + ROW_PITCH * index for index in range(fingers + 1)]
+    for centre in strip_centres:
+        sheet.box(METAL1, centre - 0.13, y0, centre + 0.13, y0 + height)
+
+    # Land each strip on the track of its net
+    for centre, net in zip(strip_centres, strip_nets):
+        bottom, top = tracks[net]
+        low = max(bottom + 0.005, y0 + 0.06)
+        high = min(top - 0.005, y0 + height - 0.06)
+        sheet.cuts(VIA1, centre - 0.095, low, centre + 0.095, high, 0.19, 0.22)
+
+    # Draw the tracks across the row
+    for net, (bottom, top) in tracks.items():
+        sheet.box(METAL2, x0, bottom, x0 + row_width(fingers), top)
+
+    # Contact the gates on their side
+    above = (y0 + height + 0.25, y0 + height + 0.55)
+    below = (y0 - 0.55, y0 - 0.25)
+    sides = {}
+    for index, net in enumerate(gate_nets):
+        centre = x0 + GATE_OFFSET + ROW_LENGTH / 2 + ROW_PITCH * index
+        if index in (0, fingers - 1):
+            side = above
+        else:
+            side = above if units[(index - 1) // 2] == "A" else below
+        stripe_end = y0 + height + 0.18 if side is above else y0 - 0.18
+        sheet.box(GATPOLY, centre - ROW_LENGTH / 2, stripe_end, centre + ROW_LENGTH / 2, side[1] if side is above else side[0])
+        sheet.box(GATPOLY, centre - 0.15, side[0], centre + 0.15, side[1])
+        sheet.box(CONT, centre - 0.08, side[0] + 0.07, centre + 0.08, side[1] - 0.07)
+        sheet.box(METAL1, centre - 0.13, side[0], centre + 0.13, side[1])
+        if index in (0, fingers - 1):
+            outer = strip_centres[0] if index == 0 else strip_centres[-1]
+            sheet.box(METAL1, outer - 0.13, y0 + height - 0.1, outer + 0.13, side[1])
+            sheet.box(METAL1, min(outer, centre) - 0.13, side[0], max(outer, centre) + 0.13, side[1])
+        else:
+            sides.setdefault(net, (side, []))[1].append(centre)
+
+    # Join each gate net into one bar, and close the poly pads of a group
+    for net, (side, centres) in sides.items():
+        sheet.box(METAL1, centres[0] - 0.13, side[0], centres[-1] + 0.13, side[1])
+        group = [centres[0]]
+        for centre in centres[1:] + [None]:
+            if centre is not None and centre - group[-1] < ROW_PITCH * 1.5:
+                group.append(centre)
+                continue
+            sheet.box(GATPOLY, group[0] - 0.15, side[0], group[-1] + 0.15, side[1])
+            if centre is not None:
+                group = [centre]
+    return {net: side for net, (side, _) in sides.items()}
