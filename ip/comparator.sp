@@ -15,9 +15,10 @@ xtail tail clkb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 * The inputs sit near 0.46 V at ss_cold, which only a PMOS pair can take from a 1.08 V supply.
 * L = 0.5 um is for matching area: 8 um2 keeps the offset sigma near 1 mV. It costs current,
 * about 2.1 to 2.7 times less than L = 0.13 um at |Vgs| of 0.45 to 0.55 V at tt.
-* Two fingers a side let the pair be drawn common-centroid.
-xinp drainp inp tail vdd sg13_lv_pmos w=16u l=0.5u ng=2
-xinn drainn inn tail vdd sg13_lv_pmos w=16u l=0.5u ng=2
+* Four fingers a side, as drawn: two of each device in each of two rows, their places exchanged
+* between the rows, so the pair is common-centroid and inp, inn and the drains are mirror images.
+xinp drainp inp tail vdd sg13_lv_pmos w=16u l=0.5u ng=4
+xinn drainn inn tail vdd sg13_lv_pmos w=16u l=0.5u ng=4
 
 * Regenerate
 * A low input draws more current, so outn rises when inp is above inn.
@@ -50,12 +51,5 @@ xbufn setb outn vdd vss sg13g2_inv_1
 * The smallest kit NAND drives the comp pin buffer and its wire.
 xsetq q setb qb vdd vss sg13g2_nand2_1
 xsetqb qb resetb q vdd vss sg13g2_nand2_1
-
-* Add estimated wire loads
-xwinp inp vss cparasitic c=3f
-xwinn inn vss cparasitic c=3f
-xwclk clk vss cparasitic c=3f
-xwq q vss cparasitic c=3f
-xwqb qb vss cparasitic c=3f
 
 .ends comparator

@@ -28,7 +28,8 @@ xdividebottom gtrough vss vss rhigh w=0.5u l=45.45u b=0
 * headroom, and 4 um2 gives 1.6 mV sigma of Vgs. At its 5.5 uA mean (0.7 uA/um) it sits in
 * moderate inversion, gm/ID about 25 against the weak-inversion plateau of 28, and its
 * pulses at the peak reach about 33 uA, six times the mean.
-xfollowpeak vdd gpeak hpeak vss sg13_lv_nmos w=8u l=0.5u ng=1
+* Two 4 um fingers put the follower at the exact centre of its replica's group in the layout.
+xfollowpeak vdd gpeak hpeak vss sg13_lv_nmos w=8u l=0.5u ng=2
 
 * Follow the trough of outn
 * The n-well is tied to the source, so the hold sees no body effect. L = 0.13 um keeps the
@@ -42,11 +43,13 @@ xtroughoff troughdrain en vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 * Their Vgs then rises with temperature as fast as the follower's pulsed excess over its DC
 * Vgs, which holds the trip within 2 mV from -40 to 85 C at tt. The segments keep L, so the
 * threshold tracks the follower's over process.
-xreplicapeak0 replicapeak1 greplica rpeak vss sg13_lv_nmos w=8u l=0.5u ng=1
-xreplicapeak1 replicapeak2 greplica replicapeak1 vss sg13_lv_nmos w=8u l=0.5u ng=1
-xreplicapeak2 replicapeak3 greplica replicapeak2 vss sg13_lv_nmos w=8u l=0.5u ng=1
-xreplicapeak3 replicapeak4 greplica replicapeak3 vss sg13_lv_nmos w=8u l=0.5u ng=1
-xreplicapeak4 vdd greplica replicapeak4 vss sg13_lv_nmos w=8u l=0.5u ng=1
+* The segments take the follower's 4 um fingers, and the middle one is split about the follower.
+xreplicapeak0 replicapeak1 greplica rpeak vss sg13_lv_nmos w=8u l=0.5u ng=2
+xreplicapeak1 replicapeak2 greplica replicapeak1 vss sg13_lv_nmos w=8u l=0.5u ng=2
+xreplicapeak2a replicapeak3 greplica replicapeak2 vss sg13_lv_nmos w=4u l=0.5u ng=1
+xreplicapeak2b replicapeak3 greplica replicapeak2 vss sg13_lv_nmos w=4u l=0.5u ng=1
+xreplicapeak3 replicapeak4 greplica replicapeak3 vss sg13_lv_nmos w=8u l=0.5u ng=2
+xreplicapeak4 vdd greplica replicapeak4 vss sg13_lv_nmos w=8u l=0.5u ng=2
 
 * Replicate the trough follower at DC
 * Four segments in series give four times the trough follower's density, for the same reason.
@@ -108,18 +111,5 @@ xaveragetrough htrough vrep vss rhigh w=0.5u l=34u b=0
 * 0.12 pF would leave 1 to 2.5 mV.
 xfilterpeak vpk vss cap_cmim w=5.8u l=5.8u
 xfilterreplica vrep vss cap_cmim w=5.8u l=5.8u
-
-* Add estimated wire loads
-xwireoutp outp vss cparasitic c=3f
-xwireoutn outn vss cparasitic c=3f
-xwiregpeak gpeak vss cparasitic c=2f
-xwiregtrough gtrough vss cparasitic c=2f
-xwiregreplica greplica vss cparasitic c=2f
-xwirevrefn vrefn vss cparasitic c=10f
-xwirevrefp vrefp vss cparasitic c=10f
-xwirevbd vbd vss cparasitic c=20f
-xwireen en vss cparasitic c=5f
-xwirevpk vpk vss cparasitic c=5f
-xwirevrep vrep vss cparasitic c=5f
 
 .ends detector

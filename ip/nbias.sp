@@ -3,7 +3,7 @@
 .subckt nbias vbn en vbd vdd vss
 
 * Feed current mirrored from vbd
-* Eight copies of the reference diode sink 200 uA, cut off with en low.
+* Eight copies of the reference diode sink about 170 uA at tt (bench nbias_op), cut off with en low.
 xsink1 pgate vbd sinkoff vss sg13_lv_nmos w=2u l=0.5u ng=1
 xsink2 pgate vbd sinkoff vss sg13_lv_nmos w=2u l=0.5u ng=1
 xsink3 pgate vbd sinkoff vss sg13_lv_nmos w=2u l=0.5u ng=1
@@ -25,7 +25,7 @@ xpoff pgate en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 * cut's single-finger Vt mismatch, about 4.4 mV sigma.
 xreplica vbn vbn target vss sg13_lv_nmos w=6u l=0.13u ng=4
 
-* Tail target, about 0.95 kohm
+* Tail target, 1.12 kohm by the kit's rppd PCell
 * rppd rather than rhigh, because its low TC keeps the target from rising at ss_cold.
 * The replica runs at a higher Vds than the pair, so the target sits above the
 * V(tail) that it produces at code 31 (0.144 V at ss_cold, pair_op).

@@ -11,7 +11,7 @@ xp2 outn outp vdd vdd sg13_lv_pmos w=200u l=0.13u ng=40
 
 * NMOS pair, cross-coupled through cmim
 * 60/0.13 um in 1.5 um fingers: gm about 12 mS at code 16 (17 uA/um,
-* gm/ID 11). The nbias replica is one of these fingers.
+* gm/ID 11). The nbias replica is four of these fingers.
 xn1 outp gate1 tail vss sg13_lv_nmos w=60u l=0.13u ng=40
 xn2 outn gate2 tail vss sg13_lv_nmos w=60u l=0.13u ng=40
 

@@ -10,6 +10,9 @@ import gdstk
 
 from draw import (METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, PSD, TOPMETAL1, TOPMETAL2, TOPVIA1, TOPVIA2, VIA1,
                   VIA2, Kit, Sheet, draw_row, finger_nets, row_width, snap)
+from comparator import draw_comparator
+from detector import draw_detector
+from nbias import draw_nbias
 from tail_dac import Dac, draw_tail_dac
 
 SCHEMATICS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "ip")
@@ -451,6 +454,9 @@ CELLS = {
     "vco_varactor": draw_varactor,
     "tail_dac": draw_tail_dac,
     "vco_core": draw_core,
+    "detector": draw_detector,
+    "comparator": draw_comparator,
+    "nbias": draw_nbias,
 }
 
 
