@@ -48,10 +48,11 @@ signoff: all
 	done; \
 	if [ -n "$$failed" ]; then echo "signoff: failed:$$failed"; exit 1; fi
 
-# draw the VCO core and its leaf cells with the kit's PCells and check the project's own rules
+# draw the VCO core, its leaf cells and the calibration path with the kit's PCells and check the project's own rules
 PYTHON_EXE ?= /opt/eda/bin/python3
-LAYOUT_CELLS := vco_pair vco_caps vco_varactor tail_dac vco_core
+LAYOUT_CELLS := vco_pair vco_caps vco_varactor tail_dac vco_core detector comparator nbias
 LAYOUT_PICTURE := doc/core-layout.png
+CALIBRATION_PICTURE := doc/calibration-layout.png
 
 .PHONY: layout layout-netlist layout-picture layout-capacitance
 
@@ -72,9 +73,11 @@ layout-netlist: layout
 	$(PYTHON_EXE) layout/extract.py $(BUILD)/gds/vco_core.gds vco_core $(BUILD)/layout/vco_core.spice \
 		--schematic ip/vco_core.sp --prefix xvaractor_ --work $(BUILD)/layout/extract --routing outp outn
 
-# draw the core's picture for the documents
+# draw the pictures of the core and of the calibration path for the documents
 layout-picture: layout
 	$(PYTHON_EXE) layout/picture.py $(BUILD)/gds/vco_core.gds $(LAYOUT_PICTURE)
+	$(PYTHON_EXE) layout/picture.py $(BUILD)/gds/detector.gds $(BUILD)/gds/comparator.gds $(BUILD)/gds/nbias.gds \
+		$(CALIBRATION_PICTURE) --width 1000
 
 # print the differential capacitance that the drawn core adds to the tank at typical, against
 # the schematic with its estimated wire loads, for the trim of the fixed caps
