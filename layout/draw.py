@@ -2,7 +2,9 @@
 
 import math
 import os
+import shutil
 import sys
+import tempfile
 
 import gdstk
 
@@ -12,7 +14,17 @@ STANDARD_CELLS = os.path.join(PDK, "libs.ref", "sg13g2_stdcell", "gds", "sg13g2_
 sys.path[:0] = [KIT, os.path.join(KIT, "pycell4klayout-api", "source", "python")]
 
 import klayout.db as kdb  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401
+
+# Load the kit's PCells through a private temporary folder
+# The library writes its preprocessed modules under fixed names in the temporary folder and
+# deletes them after loading, so two drawings started together remove each other's files.
+shared_temporary = tempfile.tempdir
+tempfile.tempdir = tempfile.mkdtemp(prefix="pycells-")
+try:
+    import sg13g2_pycell_lib  # noqa: E402,F401
+finally:
+    shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+    tempfile.tempdir = shared_temporary
 
 # GDS layers of the SG13G2 layer table
 ACTIV = (1, 0)
