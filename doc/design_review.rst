@@ -274,3 +274,9 @@ The figures below were measured on an 8-core machine on 2026-12-24.
      - 1223 s wall
    * - whole CI on a clean clone of ab1b321 (``.ci/run``), SIGNOFF OPEN with every failure on the pending list
      - 1769 s wall (signoff's rows 1306 s, its planted faults 322 s)
+   * - top at ss_cold with the calibration path extracted (``signoff sim -j 1``, sources of 592f512)
+     - 7.2 min CPU
+   * - whole CI on a clean clone of 592f512 (``.ci/run``), SIGNOFF FAIL because the planted detector fault's build failed (note "Planted detector fault failed to build")
+     - 1228 s wall
+   * - whole CI on a clean clone of b94f2c4 (``.ci/run``), SIGNOFF OPEN with every failure on the pending list
+     - 1348 s wall (signoff's rows 968 s, its planted faults 256 s)

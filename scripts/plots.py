@@ -68,7 +68,7 @@ def main():
         points = read_plateaus(corner_folder(args.run, "top", corner))
         axes.plot([point[0] for point in points], [point[1] for point in points], "o-", label=corner)
     axes.axhspan(2.400, 2.4835, color="grey", alpha=0.15, label="band")
-    style(axes, "vtune (V)", "frequency (GHz)", f"Calibrated macro, extracted core ({args.label})")
+    style(axes, "vtune (V)", "frequency (GHz)", f"Calibrated macro, drawn blocks extracted\n({args.label})")
     figure.tight_layout()
     figure.savefig(os.path.join(args.out, "frequency-vtune.png"))
 
@@ -94,7 +94,7 @@ def main():
         axes.semilogx([float(row["offset_hz"]) for row in rows], [float(row["pn_dbc_hz_estimate"]) for row in rows],
                       label=corner)
     axes.plot([1e6], [-112], "kx", label="limit at 1 MHz")
-    style(axes, "offset (Hz)", "L (dBc/Hz), estimate", f"Leeson with Rael's F, extracted core ({args.label})")
+    style(axes, "offset (Hz)", "L (dBc/Hz), estimate", f"Leeson with Rael's F, drawn blocks extracted\n({args.label})")
     figure.tight_layout()
     figure.savefig(os.path.join(args.out, "phase-noise.png"))
     return 0

@@ -8,20 +8,22 @@ bauvco is a 2.4 GHz complementary LC VCO hard macro for IHP SG13G2. It drives an
               vdd
                |
    +-----------+------------+     outp, outn to the off-core coil
-   | vco_pair: PMOS pair     |
+   | vco_pair: PMOS pair  [D]|
    |   (DC cross-coupled),   |---+--> lo_buffer x2 (AC-coupled, self-biased) --+--> lo_driver x2 --> lo_p, lo_n
    |   NMOS pair (cmim-      |   |                                           +--> div2 (lo_p), dummy (lo_n) --> div2_out
-   |   coupled, gates on vbn)|   +--> detector: peak of outp (NMOS follower) and trough of outn (PMOS follower),
-   | vco_varactor (vtune)    |        each against a DC replica, averaged --> vpk, vrep --> comparator --> comp
-   | vco_caps                |
+   |   coupled, gates on vbn)|   +--> detector [D]: peak of outp (NMOS follower) and trough of outn (PMOS follower),
+   | vco_varactor (vtune) [D]|        each against a DC replica, averaged --> vpk, vrep --> comparator [D] --> comp
+   | vco_caps             [D]|
    +-----------+------------+
-               | tail          nbias: replica pair fingers on an rppd --> vbn
-   tail_dac (31 binary units and a keep-alive unit) <-- b[4:0] <-- amp_cal (clk, en, comp) --> strobe, done, railed
+               | tail          nbias [D]: replica pair fingers on an rppd --> vbn
+   tail_dac [D] (31 binary units and a keep-alive unit) <-- b[4:0] <-- amp_cal (clk, en, comp) --> strobe, done, railed
                |
               vss            iref (25 uA) biases tail_dac, nbias and the detector; en gates every path from vdd
 ```
 
-The analog top is `ip/bauvco.sp`, with one block a file under `ip/`. Its digital pins are buffered by kit inverters. The search is `rtl/amp_cal.sv`, which the testbenches run in Icarus through ngspice's d_cosim, connected to the analog top's b[4:0], strobe and comp pins. The core (vco_pair, vco_varactor, vco_caps and tail_dac) is drawn by `layout/core.py`, and every whole-circuit run simulates its extraction.
+Blocks marked [D] are drawn, seven of the macro's eleven, and every bench simulates their extraction. The LO path (lo_buffer, div2 and lo_driver) and the pin buffers run from their schematics, and the search logic is routed on its own but not yet placed in the macro.
+
+The analog top is `ip/bauvco.sp`, with one block a file under `ip/`. Its digital pins are buffered by kit inverters. The search is `rtl/amp_cal.sv`, which the testbenches run in Icarus through ngspice's d_cosim, connected to the analog top's b[4:0], strobe and comp pins. The core (vco_pair, vco_varactor, vco_caps and tail_dac) and the calibration path (detector, comparator and nbias) are drawn by `layout/core.py`, and every whole-circuit run simulates their extractions.
 
 ## Ports
 
@@ -57,59 +59,79 @@ The search has its own testbench, `benches/sar_tb.sv`, which runs in Icarus arou
 
 ![Drawn core](doc/core-layout.png)
 
-`layout/core.py` draws the core with the kit's PCells through KLayout's Python and assembles it with gdstk. The NMOS and PMOS pairs are common-centroid with dummies, and the tail DAC's units sit in a common-centroid array with dummies. The varactor bank is three columns of three cells, fed by four tank lines (outp, outn, outp, outn) on Metal2 to Metal5 stacks under 10 um TopMetal1 and TopMetal2, so the mirror about the tank axis exchanges outp and outn as it does in the pair. The coil's pins (the outp and outn labels) sit on TopMetal2 at the top of the two inner lines, so the reactive current between the coil and the varactors stays in the bank's own lines, and narrow spines feed the fixed caps and the pair. The drawn core measures 239 um by 206 um (bounding box of `build/gds/vco_core.gds` from `make layout` at f301997).
+`layout/core.py` draws the core with the kit's PCells through KLayout's Python and assembles it with gdstk. The NMOS and PMOS pairs are common-centroid with dummies, and the tail DAC's units sit in a common-centroid array with dummies. The varactor bank is three columns of three cells, fed by four tank lines (outp, outn, outp, outn) on Metal2 to Metal5 stacks under 10 um TopMetal1 and TopMetal2, so the mirror about the tank axis exchanges outp and outn as it does in the pair. The coil's pins (the outp and outn labels) sit on TopMetal2 at the top of the two inner lines, so the reactive current between the coil and the varactors stays in the bank's own lines, and narrow spines feed the fixed caps and the pair. The drawn core measures 239 um by 205 um (bounding box of `build/gds/vco_core.gds` from `make layout` at 592f512).
 
-Each drawn leaf (vco_pair, vco_caps, vco_varactor and tail_dac) and the assembled vco_core has its own configuration under `signoff/`, which runs DRC, LVS and one row on the cell's extraction. Magic extracts the capacitance. It does not extract the kit's varactor, so `layout/extract.py` puts the varactors back into Magic's netlist. It also merges the parallel fingers that Magic writes as separate devices into one device with ng fingers, the form that the kit's MOS wrapper expects from an extractor. Magic's extraction here carries no resistance, so the script adds the routing resistance of outp and outn from the drawn metal and vias, with the sheet and via resistances of the kit's process specification, to the netlists of vco_pair, vco_varactor and vco_core. The nine varactors see 78 mohm (outp) and 84 mohm (outn) of common routing resistance at the kit's typical figures (note "Tank routing resistance"). The macro's benches simulate these netlists of vco_pair, tail_dac, vco_varactor and vco_core, and the tank bench reads the tank on the drawn core. `layout/rules.py` measures two kit rules that the decks leave to the designer, the latch-up tie distance (LU.b) and the space beside wide metal.
+Each drawn leaf (vco_pair, vco_caps, vco_varactor, tail_dac, detector, comparator and nbias) and the assembled vco_core has its own configuration under `signoff/`, which runs DRC, LVS and one row on the cell's extraction. Magic extracts the capacitance. It does not extract the kit's varactor, so `layout/extract.py` puts the varactors back into Magic's netlist. It also merges the parallel fingers that Magic writes as separate devices into one device with ng fingers, the form that the kit's MOS wrapper expects from an extractor. Magic's extraction here carries no resistance, so the script adds the routing resistance of outp and outn from the drawn metal and vias, with the sheet and via resistances of the kit's process specification, to the netlists of vco_pair, vco_varactor and vco_core. The nine varactors see 78 mohm (outp) and 84 mohm (outn) of common routing resistance at the kit's typical figures (note "Tank routing resistance"). The macro's benches simulate these netlists of vco_pair, tail_dac, vco_varactor and vco_core, and the tank bench reads the tank on the drawn core. `layout/rules.py` measures two kit rules that the decks leave to the designer, the latch-up tie distance (LU.b) and the space beside wide metal.
+
+![Drawn calibration path: detector, comparator and nbias](doc/calibration-layout.png)
+
+The calibration path is drawn as three leaf cells, which the macro's assembly will place beside the core. Their accuracy rests on matching, so each matched set is one group with dummies at both ends and every finger the same way up.
+
+| cell | size (um) | matched devices and how they are drawn |
+|---|---|---|
+| detector | 85.6 x 99.1 | peak follower and its five replica segments in 4 um fingers, mirror-symmetric about the follower (dummy, R0, R1, half of R2, F, half of R2, R3, R4, dummy); trough follower between two pairs of its replica segments, each in its own n-well; peak and replica sinks interleaved; averaging rhigh resistors A B B A between dummies; hold and filter caps and the vpk and vrep lines mirrored about one axis |
+| comparator | 14.6 x 24.4 | input pair as a cross-coupled quad in two rows (dummy, A, A, B, B, dummy over dummy, B, B, A, A, dummy), so inp and inn and the two drains are mirror images; latch halves and resets mirrored about the axis, the tail on it; kit inverters and NAND gates in a row below |
+| nbias | 40.4 x 18.4 | replica drawn by the pair's own row code as four 1.5 um fingers between dummies, with its rppd target beside it; eight sinks in one row between dummies; PMOS mirror interdigitated ABBA between dummies in one n-well |
+
+The sizes are the bounding boxes that `make layout` printed at 592f512. The calibration path runs in every bench from Magic's own extraction, one device a finger, so that each follower and its replica segments, and the two halves of the input pair, are simulated in the same form. The mismatch run det_mc therefore draws its 40 fixed seeds on the extracted detector and comparator, which hold the schematic's devices and their matching together with the drawn wiring capacitance. Each of the three cells has one row on the block alone in its own configuration: the detector's trip amplitude with the comparator's input gates as its load, the comparator's offset, and nbias's vbn at the reference current.
 
 Note that PSP gives a multi-finger device less capacitance than the same fingers as separate devices. With its devices off at ff_hot, the merged pair presents 267 fF of differential capacitance where Magic's split netlist presents 340 fF (AC runs of the extracted pair alone on 2026-12-24, recorded in the note "Merged fingers read less capacitance"). In the tank bench at ff_hot (`signoff sim signoff/bauvco.toml tank --corner ff_hot`, before and after the merge, 2026-12-24) this moves the lower band edge from 2.275 to 2.310 GHz, so the band would sit about 35 MHz lower if the split view were the right one. Which view is nearer to silicon has not been established. The configurations of the drawn cells themselves simulate Magic's split netlists.
 
 ## Results
 
-Every figure below is from the run of `.ci/run` on a clean clone of commit ab1b321 on 2026-12-24 (`signoff run signoff/bauvco.toml`, 1306 s for its rows and 322 s for its planted faults on 8 cores). CI ended with exit 0 after 1769 s of wall time. bauvco was SIGNOFF OPEN with its only failure, pair_voltage_limit at ss_cold, on the pending list, and the drawn cells were SIGNOFF PASS. The view column says what was simulated. "Extracted core" means that vco_pair, vco_varactor, vco_caps and tail_dac ran as the drawn core's extraction, with the routing between them and the tank nets' routing resistance, while the detector, comparator, nbias, LO path and pin buffers ran from their schematics. The calibrated code, the in-circuit trip, f_mid away from tt and the common-mode second harmonic are printed by the top bench and judged by no row.
+Every figure below is from the run of `.ci/run` on a clean clone of commit b94f2c4 on 2026-12-25 (`signoff run signoff/bauvco.toml`, 968 s for its rows and 256 s for its planted faults on 8 cores). CI ended with exit 0 after 1348 s of wall time. bauvco was SIGNOFF OPEN with its only failure, pair_voltage_limit at ss_cold, on the pending list, and every drawn cell was SIGNOFF PASS. The view column says what was simulated. "Extracted" means that every drawn block ran as its extraction: vco_pair, vco_varactor, vco_caps and tail_dac as the drawn core with the routing between them and the tank nets' routing resistance, and the detector, comparator and nbias as Magic's extraction of each cell. The LO path and the pin buffers ran from their schematics. The calibrated code, the in-circuit trip, f_mid away from tt and the common-mode second harmonic are printed by the top bench and judged by no row.
 
 | figure | view | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| calibrated code | extracted core | | 15 | 19 | 17 | 14 |
-| amplitude, differential peak (V) | extracted core | 0.72 to 0.88 | 0.788 | 0.792 | 0.787 | 0.791 |
-| in-circuit trip (V) | extracted core | | 0.805 | 0.797 | 0.799 | 0.802 |
-| largest strobe error, vpk - vrep referred to amplitude (mV) | extracted core | at most 10 | 0.87 | 2.38 | 8.17 | 0.47 |
-| first trial settled before its strobe (ns) | extracted core | at least 20 | 138 | 125 | 136 | 141 |
-| amplitude at 2.400 GHz (V) | extracted core | 0.65 to 0.95 | 0.776 | 0.757 | 0.749 | 0.806 |
-| amplitude at 2.4835 GHz (V) | extracted core | 0.65 to 0.95 | 0.810 | 0.790 | 0.780 | 0.844 |
-| amplitude after the supply moves (V) | extracted core | 0.65 to 0.95 | 0.832 (1.32 V) | 0.917 (1.32 V) | 0.902 (1.32 V) | 0.717 (1.08 V) |
-| f at vtune 0.6 V (GHz) | extracted core | 2.400 to 2.4835 at tt | 2.4260 | 2.4890 | 2.5016 | 2.3703 |
-| f at vtune 0.1 V (GHz) | extracted core | at most 2.400 | 2.3384 | 2.3659 | 2.3839 | 2.3040 |
-| f at vtune 1.1 V (GHz) | extracted core | at least 2.4835 | 2.6514 | 2.7375 | 2.7272 | 2.5590 |
-| calibration settled (us after en) | extracted core | at most 1.0 | 0.527 | 0.527 | 0.527 | 0.527 |
-| divider toggling (us after en) | extracted core | at most 1.0 | 0.055 | 0.087 | 0.062 | 0.053 |
-| calibrated supply current (mA) | extracted core | at most 5.0 at tt | 4.04 | 3.67 | 3.87 | 4.49 |
-| tank common-mode second harmonic (mV) | extracted core | | 13.2 | 31.5 | 21.7 | 50.0 |
-| supply pushing (MHz/V, stretch) | extracted core | at most 20 | 247 | 337 | 298 | 207 |
-| frequency drift within a pushing window (MHz/V) | extracted core | at most 5 | 1.26 | 0.44 | 0.41 | 1.49 |
-| supply current with en low (uA) | extracted core | at most 5 | 0.15 | 0.11 | 0.17 | 0.72 |
-| phase noise at 1 MHz, estimate (dBc/Hz) | extracted core | at most -112 (stretch -118) | -119.5 | -118.7 | -118.6 | -119.9 |
-| model amplitude error over max(10%, 30 mV), worst code | model against extracted core | at most 1 | 0.47 | 0.49 | 0.74 | 0.59 |
-| amplitude at code 31 (V) | extracted core alone | at least 0.95 | 1.066 | 0.966 | 0.983 | 1.149 |
-| tank Rp at vtune 0.1 V (ohm) | extracted core | at least 230 | 256 | 266 | 269 | 249 |
-| tank Q at vtune 0.1 V | extracted core | at least 7.5 | 8.54 | 8.78 | 8.80 | 8.42 |
-| tank Rp at vtune 1.1 V (ohm) | extracted core | at least 230 | 352 | 384 | 370 | 320 |
-| tank Q at vtune 1.1 V | extracted core | at least 7.5 | 10.10 | 10.66 | 10.35 | 9.58 |
-| 2 (Vcm - V(tail)) at code 31 (V) | extracted pair and DAC | at least 0.65 | 0.926 | 0.593 | 0.670 | 1.299 |
-| DAC full-scale change for V(tail) +-30 mV (%) | extracted pair and DAC | at most 10 | 5.9 | 6.7 | 8.5 | 5.5 |
-| worst DAC code step settling (ns) | extracted DAC | at most 10 | 4.36 | 3.79 | 2.78 | 5.80 |
-| detector trip amplitude (V) | schematic | 0.75 to 0.85 | 0.811 | 0.803 | 0.803 | 0.818 |
-| trip shift for a 40 mV common-mode second harmonic (mV) | schematic | at most 15 | 6.1 | 5.2 | 7.0 | 7.0 |
-| comparator offset (mV) | schematic | -4 to 4 | 0.00 | 0.00 | 0.00 | 0.00 |
-| comparator decision at 5 mV (ns) | schematic | at most 5 | 0.77 | 1.78 | 1.44 | 0.48 |
+| calibrated code | extracted | | 15 | 19 | 17 | 14 |
+| amplitude, differential peak (V) | extracted | 0.72 to 0.88 | 0.787 | 0.792 | 0.786 | 0.790 |
+| in-circuit trip (V) | extracted | | 0.809 | 0.801 | 0.804 | 0.805 |
+| largest strobe error, vpk - vrep referred to amplitude (mV) | extracted | at most 10 | 0.91 | 2.14 | 7.87 | 0.50 |
+| first trial settled before its strobe (ns) | extracted | at least 20 | 138 | 125 | 137 | 142 |
+| amplitude at 2.400 GHz (V) | extracted | 0.65 to 0.95 | 0.776 | 0.757 | 0.749 | 0.806 |
+| amplitude at 2.4835 GHz (V) | extracted | 0.65 to 0.95 | 0.810 | 0.790 | 0.780 | 0.844 |
+| amplitude after the supply moves (V) | extracted | 0.65 to 0.95 | 0.832 (1.32 V) | 0.917 (1.32 V) | 0.902 (1.32 V) | 0.716 (1.08 V) |
+| f at vtune 0.6 V (GHz) | extracted | 2.400 to 2.4835 at tt | 2.4244 | 2.4873 | 2.4999 | 2.3686 |
+| f at vtune 0.1 V (GHz) | extracted | at most 2.400 | 2.3369 | 2.3645 | 2.3824 | 2.3025 |
+| f at vtune 1.1 V (GHz) | extracted | at least 2.4835 | 2.6493 | 2.7353 | 2.7250 | 2.5568 |
+| calibration settled (us after en) | extracted | at most 1.0 | 0.527 | 0.527 | 0.527 | 0.527 |
+| divider toggling (us after en) | extracted | at most 1.0 | 0.055 | 0.086 | 0.062 | 0.052 |
+| calibrated supply current (mA) | extracted | at most 5.0 at tt | 4.04 | 3.67 | 3.87 | 4.49 |
+| tank common-mode second harmonic (mV) | extracted | | 13.2 | 31.4 | 21.6 | 49.9 |
+| supply pushing (MHz/V, stretch) | extracted | at most 20 | 247 | 336 | 298 | 207 |
+| frequency drift within a pushing window (MHz/V) | extracted | at most 5 | 1.25 | 0.53 | 0.47 | 1.49 |
+| supply current with en low (uA) | extracted | at most 5 | 0.15 | 0.11 | 0.17 | 0.72 |
+| phase noise at 1 MHz, estimate (dBc/Hz) | extracted | at most -112 (stretch -118) | -119.5 | -118.7 | -118.6 | -119.9 |
+| model amplitude error over max(10%, 30 mV), worst code | model against extracted core and nbias | at most 1 | 0.47 | 0.50 | 0.74 | 0.59 |
+| amplitude at code 31 (V) | extracted core and nbias alone | at least 0.95 | 1.066 | 0.966 | 0.983 | 1.149 |
+| tank Rp at vtune 0.1 V (ohm) | extracted core and nbias | at least 230 | 256 | 266 | 269 | 249 |
+| tank Q at vtune 0.1 V | extracted core and nbias | at least 7.5 | 8.54 | 8.78 | 8.80 | 8.42 |
+| tank Rp at vtune 1.1 V (ohm) | extracted core and nbias | at least 230 | 352 | 384 | 370 | 320 |
+| tank Q at vtune 1.1 V | extracted core and nbias | at least 7.5 | 10.10 | 10.66 | 10.35 | 9.58 |
+| 2 (Vcm - V(tail)) at code 31 (V) | extracted pair, DAC and nbias | at least 0.65 | 0.926 | 0.593 | 0.670 | 1.299 |
+| DAC full-scale change for V(tail) +-30 mV (%) | extracted pair, DAC and nbias | at most 10 | 5.9 | 6.7 | 8.5 | 5.5 |
+| worst DAC code step settling (ns) | extracted DAC and nbias | at most 10 | 4.36 | 3.79 | 2.78 | 5.80 |
+| detector trip amplitude (V) | extracted detector and comparator | 0.75 to 0.85 | 0.813 | 0.804 | 0.804 | 0.822 |
+| trip shift for a 40 mV common-mode second harmonic (mV) | extracted detector and comparator | at most 15 | 5.2 | 4.2 | 6.1 | 7.0 |
+| comparator offset (mV) | extracted comparator | -4 to 4 | -0.21 | -0.29 | -0.23 | -0.02 |
+| comparator decision at 5 mV (ns) | extracted comparator | at most 5 | 0.84 | 1.87 | 1.55 | 0.52 |
 | LO bias loop phase margin (deg) | schematic | at least 60 | 81.4 | 79.4 | 82.1 | 83.7 |
 
-The mismatch rows ran on fixed seeds in the same CI run. The detector's trip amplitude has a sigma of 8.3 mV over 40 samples at tt (limit 25 mV). The smallest tail DAC code step over 20 samples at tt is 0.935 LSB, so every step is positive. The lowest V(tail) over 20 samples of nbias is 0.137 V at ss_cold (limit 0.12 V).
+The mismatch rows ran on fixed seeds in the same CI run. The detector's trip amplitude has a sigma of 8.4 mV over 40 samples at tt (limit 25 mV), drawn on the extracted detector and comparator. The smallest tail DAC code step over 20 samples at tt is 0.935 LSB, so every step is positive. The lowest V(tail) over 20 samples of the extracted nbias and the pair is 0.136 V at ss_cold (limit 0.12 V).
 
-Every row is met at every corner except pair_voltage_limit at ss_cold, a static proxy that stands in `signoff/pending` with four recorded attempts, while the whole circuit calibrates to 0.792 V there and the staircase reaches 0.966 V at code 31. The pushing stretch row is missed, because the tank common mode follows the supply. The largest strobe error, 8.17 mV at ss_hot, belongs to the trial at code 24, 107 mV above the trip, where vpk - vrep still rose by about 0.2 mV every 4 ns at the strobe. The search's testbench gives no failure and no unknown output after reset, and the routed search logic has 0.865 ns of setup slack and 0.112 ns of hold slack over the slow and fast corners with a 5% derate, with no route violation. All three planted faults of the macro's configuration were caught. `signoff/pending` lists every open item. The datasheet is `doc/datasheet.md`.
+The in-circuit trip, interpolated between the two trials that bracket it, lies within 5 mV of det_trip's trip at tt, ss_cold and ss_hot, and 16 mV below it at ff_hot, the same gap as the schematic path had (0.802 V against 0.818 V in the CI run of ab1b321). Each trial's vpk - vrep at its strobe has the sign of the level that it settles to, at every corner. The three drawn cells' own rows, run on their extractions in the same CI run, are below.
+
+| row, cell alone | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| detector trip amplitude, comparator's input gates as load (V) | 0.75 to 0.85 | 0.815 | 0.808 | 0.822 |
+| comparator offset (mV) | -4 to 4 | -0.21 | -0.29 | -0.02 |
+| nbias vbn at the 25 uA reference (V) | 0.770 to 0.895 | 0.847 | 0.884 | 0.784 |
+
+Every row is met at every corner except pair_voltage_limit at ss_cold, a static proxy that stands in `signoff/pending` with four recorded attempts, while the whole circuit calibrates to 0.792 V there and the staircase reaches 0.966 V at code 31. The pushing stretch row is missed, because the tank common mode follows the supply. The largest strobe error, 7.87 mV at ss_hot, belongs to the trial at code 24, about 100 mV above the trip, where vpk - vrep read 38.6 mV at the strobe against the 41.3 mV that it settles to. The search's testbench gives no failure and no unknown output after reset, and the routed search logic has 0.865 ns of setup slack and 0.112 ns of hold slack over the slow and fast corners with a 5% derate, with no route violation. All three planted faults of the macro's configuration were caught. `signoff/pending` lists every open item. The datasheet is `doc/datasheet.md`.
 
 With vrefp moved by the detector's +3 sigma trip shift (22 mV), top at ss_cold calibrates to code 20 (0.812 V) and reaches 0.938 V after the supply moves to 1.32 V (`signoff sim -j 1 signoff/bauvco.toml top --corner ss_cold --at vrefp_v=0.867`, outside CI, recorded in the design review under E8).
 
-The top bench took 10.4 minutes of CPU at tt on the first drawn core (`signoff sim -j 1 signoff/bauvco.toml top --corner tt` at c947473, 0.955 us of transient), and 10.1 minutes at ss_cold on the redrawn core (the vrefp run above). Its frequencies read 3 to 5 MHz low against a 5 ps step ceiling (top at tt at both ceilings, 2026-12-24, in the note "Top bench overran its time-out").
+The top bench took 10.4 minutes of CPU at tt on the first drawn core (`signoff sim -j 1 signoff/bauvco.toml top --corner tt` at c947473, 0.955 us of transient), and 10.1 minutes at ss_cold on the redrawn core (the vrefp run above). With the calibration path extracted as well it took 7.2 minutes at ss_cold (`signoff sim -j 1 signoff/bauvco.toml top --corner ss_cold` on the sources of 592f512). Its frequencies read 3 to 5 MHz low against a 5 ps step ceiling (top at tt at both ceilings, 2026-12-24, in the note "Top bench overran its time-out").
 
 ## Running it
 
@@ -117,8 +139,9 @@ You need ngspice 45 with d_cosim and the Icarus library, Icarus Verilog, OpenVAF
 
 | command | what it does |
 |---|---|
-| `make layout` | draws the core and its leaf cells into `build/gds` and checks the project's own layout rules |
-| `make layout-netlist` | writes the extracted netlists that the whole-circuit runs simulate |
+| `make layout` | draws the core, its leaf cells and the calibration path into `build/gds` and checks the project's own layout rules |
+| `make layout-netlist` | writes the core's extracted netlists that the whole-circuit runs simulate |
+| `make layout-picture` | draws the pictures of the core and of the calibration path |
 | `make model` | compiles the Verilog-A model into `build/model/bauvco.osdi` |
 | `make top` | runs the whole circuit at tt on the extracted core (about 10 minutes) and prints its figures |
 | `bash scripts/sar_tb.sh` | runs the search's testbench and reset test in Icarus |

@@ -38,29 +38,36 @@ With en low, every path from vdd is off and the macro draws leakage only. The ta
 
 ## Performance
 
-Every figure below comes from the run of `.ci/run` on a clean clone of commit ab1b321 on 2026-12-24 (`signoff run signoff/bauvco.toml`). The view column says what was simulated. "Extracted core" means the drawn core's extraction (pair, varactors, fixed capacitors and tail DAC with their routing, and the routing resistance of the tank nodes) with every other block from its schematic. "Model" is the Verilog-A model with that corner's parameters.
+Every figure below comes from the run of `.ci/run` on a clean clone of commit b94f2c4 on 2026-12-25 (`signoff run signoff/bauvco.toml`). The view column says what was simulated. "Extracted" means the drawn core's extraction (pair, varactors, fixed capacitors and tail DAC with their routing, and the routing resistance of the tank nodes) together with the extracted detector, comparator and nbias, with the LO path and the pin buffers from their schematics. "Extracted core alone" is the drawn core with the extracted nbias and the coil, without the detector and the LO loads. "Model" is the Verilog-A model with that corner's parameters.
 
 | figure | view | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
 | supply, temperature | | 1.20 V, 27 C | 1.08 V, -40 C | 1.08 V, 85 C | 1.32 V, 85 C |
-| calibrated code | extracted core | 15 | 19 | 17 | 14 |
-| calibrated amplitude, differential peak (V) | extracted core | 0.788 | 0.792 | 0.787 | 0.791 |
-| frequency at vtune 0.1 V (GHz) | extracted core | 2.3384 | 2.3659 | 2.3839 | 2.3040 |
-| frequency at vtune 0.6 V (GHz) | extracted core | 2.4260 | 2.4890 | 2.5016 | 2.3703 |
-| frequency at vtune 1.1 V (GHz) | extracted core | 2.6514 | 2.7375 | 2.7272 | 2.5590 |
-| tuning gain, vtune 0.35 to 0.85 V (MHz/V) | extracted core | 307 | 401 | 362 | 231 |
-| supply pushing at vtune 0.6 V (MHz/V) | extracted core | 247 | 337 | 298 | 207 |
-| calibration time after en (us) | extracted core | 0.527 | 0.527 | 0.527 | 0.527 |
-| supply current, calibrated (mA) | extracted core | 4.04 | 3.67 | 3.87 | 4.49 |
-| supply current, en low (uA) | extracted core | 0.15 | 0.11 | 0.17 | 0.72 |
-| amplitude after the supply moves to the far end (V) | extracted core | 0.832 | 0.917 | 0.902 | 0.717 |
-| tank Rp and Q at vtune 0.1 V (ohm, -) | extracted core | 256, 8.54 | 266, 8.78 | 269, 8.80 | 249, 8.42 |
-| phase noise at 1 MHz, estimate (dBc/Hz) | extracted core | -119.5 | -118.7 | -118.6 | -119.9 |
-| amplitude step per code at the calibrated code (mV) | extracted core alone | 25.9 | 18.4 | 20.3 | 37.6 |
+| calibrated code | extracted | 15 | 19 | 17 | 14 |
+| calibrated amplitude, differential peak (V) | extracted | 0.787 | 0.792 | 0.786 | 0.790 |
+| frequency at vtune 0.1 V (GHz) | extracted | 2.3369 | 2.3645 | 2.3824 | 2.3025 |
+| frequency at vtune 0.6 V (GHz) | extracted | 2.4244 | 2.4873 | 2.4999 | 2.3686 |
+| frequency at vtune 1.1 V (GHz) | extracted | 2.6493 | 2.7353 | 2.7250 | 2.5568 |
+| tuning gain, vtune 0.35 to 0.85 V (MHz/V) | extracted | 306 | 400 | 361 | 230 |
+| supply pushing at vtune 0.6 V (MHz/V) | extracted | 247 | 336 | 298 | 207 |
+| calibration time after en (us) | extracted | 0.527 | 0.527 | 0.527 | 0.527 |
+| supply current, calibrated (mA) | extracted | 4.04 | 3.67 | 3.87 | 4.49 |
+| supply current, en low (uA) | extracted | 0.15 | 0.11 | 0.17 | 0.72 |
+| amplitude after the supply moves to the far end (V) | extracted | 0.832 | 0.917 | 0.902 | 0.716 |
+| tank Rp and Q at vtune 0.1 V (ohm, -) | extracted core alone | 256, 8.54 | 266, 8.78 | 269, 8.80 | 249, 8.42 |
+| phase noise at 1 MHz, estimate (dBc/Hz) | extracted | -119.5 | -118.7 | -118.6 | -119.9 |
+| amplitude step per code at the calibrated code (mV) | extracted core alone | 25.9 | 18.4 | 21.3 | 37.0 |
 | amplitude at code 31 (V) | extracted core alone | 1.066 | 0.966 | 0.983 | 1.149 |
-| model amplitude error, worst code, over max(10%, 30 mV) | model | 0.47 | 0.49 | 0.74 | 0.59 |
+| model amplitude error, worst code, over max(10%, 30 mV) | model | 0.47 | 0.50 | 0.74 | 0.59 |
 
-The drawn core measures 239 um by 206 um. The detector, comparator, bias, LO path and pin buffers are not drawn yet, so the whole macro has no area figure.
+Seven of the macro's eleven blocks are drawn. The LO path and the pin buffers are not drawn yet and the blocks are not yet assembled into one macro, so the whole macro has no area figure. The sizes below are the bounding boxes that `make layout` printed at 592f512.
+
+| block | size (um) | area (um2) |
+|---|---|---|
+| vco_core (vco_pair, vco_varactor, vco_caps and tail_dac, assembled) | 239.1 x 205.0 | 49011 |
+| detector | 85.6 x 99.1 | 8485 |
+| comparator | 14.6 x 24.4 | 356 |
+| nbias | 40.4 x 18.4 | 741 |
 
 The model is within its limit at every code and every corner. The supply pushing misses its stretch target of 20 MHz/V, because the tank's common mode, and with it the varactor bias, follows the supply. The amplitude after the supply moves comes from a calibration at the nominal detector. With the detector's trip 3 sigma high (26 mV) at ss_cold, the search keeps code 20 (0.812 V) and the amplitude reaches 0.938 V at 1.32 V. If your supply can move by that much after enable, calibrate again after it settles.
 
@@ -68,7 +75,7 @@ The plots in this datasheet are drawn by `scripts/plots.py` from the output fold
 
 ## Amplitude per code
 
-The amplitude rises with the code from the oscillation's onset, between codes 2 and 3 at every corner, and flattens above about 0.9 V as the pair reaches its voltage limit. The calibration needs only the codes around 0.80 V, where one code moves the amplitude by 18 to 38 mV. The points are the extracted core alone (core, bias and coil, without the detector and LO loads) stepped down from code 31 at vtune 0.6 V, and the lines are the model with that corner's parameters.
+The amplitude rises with the code from the oscillation's onset, between codes 2 and 3 at every corner, and flattens above about 0.9 V as the pair reaches its voltage limit. The calibration needs only the codes around 0.80 V, where one code moves the amplitude by 18 to 37 mV. The points are the extracted core alone (core, bias and coil, without the detector and LO loads) stepped down from code 31 at vtune 0.6 V, and the lines are the model with that corner's parameters.
 
 ![Amplitude against code](amplitude-code.png)
 
@@ -84,12 +91,12 @@ The phase noise is an estimate from Leeson's formula with Rael's noise factor fo
 
 | part of the estimate | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| loaded Q | 8.68 | 9.10 | 9.07 | 8.47 |
-| Rp (ohm) | 267.6 | 287.2 | 289.3 | 256.9 |
+| loaded Q | 8.675 | 9.096 | 9.070 | 8.468 |
+| Rp (ohm) | 267.3 | 286.9 | 289.0 | 256.6 |
 | tail current (mA) | 1.891 | 1.821 | 1.978 | 2.093 |
 | gamma | 1.557 | 1.927 | 1.527 | 1.359 |
 | tail g_do (mS) | 34.3 | 42.8 | 31.7 | 31.4 |
-| Rael's F | 7.98 | 12.34 | 7.94 | 6.45 |
+| Rael's F | 7.98 | 12.33 | 7.93 | 6.45 |
 
 ![Phase-noise estimate against offset](phase-noise.png)
 
