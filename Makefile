@@ -89,22 +89,15 @@ layout-capacitance: layout-netlist
 
 # run each block's shortest bench once at each crossing of the ranges, outside CI
 CROSSING_BENCHES := pair_op tank det_trip comparator lo_div lo_loop seed_noise idle
-CROSSING_CORNERS := ss_cold_bcs ff_hot_wcs ss_cold_high_supply ff_hot_low_supply
+CROSSING_CORNERS := ss_cold_bcs ff_hot_wcs ss_cold_high_supply ff_hot_low_supply ss_hot_bcs
+
+# run the whole circuit where the band sits highest and lowest, at a step ceiling fine enough for its edges
+CROSSING_TOP_CORNERS := ss_hot_bcs ff_hot_wcs
+CROSSING_TOP_AT := step_ceiling=5p
 
 crossings: all
-	@mkdir -p $(BUILD)/crossings
-	@failed=""; for bench in $(CROSSING_BENCHES); do \
-		for corner in $(CROSSING_CORNERS); do \
-			echo "crossings: $$bench at $$corner" | tee -a $(BUILD)/crossings/summary.txt; \
-			if ! signoff sim -j 1 benches/crossings/crossings.toml $$bench --corner $$corner \
-				--out $(BUILD)/crossings/$$bench-$$corner > $(BUILD)/crossings/$$bench-$$corner.log 2>&1 \
-				|| grep -q -e "missed" -e "not measured" $(BUILD)/crossings/$$bench-$$corner.log; then \
-				failed="$$failed $$bench-$$corner"; \
-			fi; \
-			tee -a $(BUILD)/crossings/summary.txt < $(BUILD)/crossings/$$bench-$$corner.log; \
-		done; \
-	done; \
-	if [ -n "$$failed" ]; then echo "crossings: missed or failed:$$failed"; exit 1; fi
+	CROSSING_BENCHES="$(CROSSING_BENCHES)" CROSSING_CORNERS="$(CROSSING_CORNERS)" \
+		CROSSING_TOP_CORNERS="$(CROSSING_TOP_CORNERS)" CROSSING_TOP_AT="$(CROSSING_TOP_AT)" bash scripts/crossings.sh
 
 clean:
 	rm -rf $(BUILD)

@@ -60,9 +60,14 @@ xseed outp outn noise_seed
 * Loosen the tolerance and use KLU for this long run only
 * Against a 2 ps, reltol = 1e-4 run of the core, a 5 ps step with trapezoidal
 * integration reads the frequency 0.5 MHz low, and gear reads it 4 MHz low.
-* A 10 ps ceiling halves the run and reads the frequency another 3 to 5 MHz
-* low against the 5 ps ceiling (whole circuit at tt).
 .option reltol=1e-3 klu method=trap
+
+* Set the step ceiling
+* The default 10 ps halves the run and reads the frequency another 3 to 5 MHz
+* low against 5 ps (whole circuit at tt). A run that must place a band edge to
+* a few MHz sets --at step_ceiling=5p and takes about twice the CPU time.
+.param step_ceiling = 10p
+.csparam step_ceiling = {step_ceiling}
 
 .control
 * Keep the analog truncation tolerance
@@ -78,7 +83,7 @@ foreach index 1 2 3 4 5 6 7 8 9
 end
 
 save outp outn xdut.vpk xdut.vrep div2_out vtune_gen vdd_gen vdd en strobe done railed code4 code3 code2 code1 code0 vsupply#branch
-tran 2p 955.0013n 0 10p uic
+tran 2p 955.0013n 0 $&step_ceiling uic
 write top.raw outp outn xdut.vpk xdut.vrep div2_out vtune_gen vdd_gen vdd en strobe done railed code4 code3 code2 code1 code0 vsupply#branch
 .endc
 .end

@@ -147,7 +147,7 @@ You need ngspice 45 with d_cosim and the Icarus library, Icarus Verilog, OpenVAF
 | `bash scripts/sar_tb.sh` | runs the search's testbench and reset test in Icarus |
 | `bash scripts/sar_flow.sh` | takes the search through the stock OpenROAD flow and prints its slack and violations |
 | `python3 scripts/plots.py RUN LABEL` | draws the datasheet's plots from the output folder of a sign-off run |
-| `make crossings` | runs each block's shortest bench at four crossings of the ranges, outside CI (see `doc/crossings.md`) |
+| `make crossings` | runs each block's shortest bench at five crossings of the ranges, and the whole circuit at the two where the band sits highest and lowest, outside CI (see `doc/crossings.md`) |
 | `make test` | runs pytest on the measurement and layout-rule scripts, then `signoff run` on each configuration in `signoff/` |
 
 `.ci/run` installs what CI needs and calls `make test`. Items that are not met or not built yet are listed in `signoff/pending`, which CI prints. `doc/design_review.rst` holds the design review's cases, and design failures with their fixes are noted under `doc/notes/`.

@@ -1,6 +1,6 @@
 # Crossings
 
-The sign-off corners pair the slow process with the low supply, cold and the worst-case passives (ss_cold), and the fast process with the high supply, hot and the best-case passives (ff_hot). The crossings take the other combinations of the specification's ranges. Each one keeps the process and temperature of a sign-off corner and swaps either the passive corner or the supply. They are defined in `benches/crossings/crossings.toml`, which includes the project's sign-off configuration and adds these four corners:
+The sign-off corners pair the slow process with the low supply and the worst-case passives (ss_cold, ss_hot), and the fast process with the high supply, hot and the best-case passives (ff_hot). The crossings take the other combinations of the specification's ranges. Each one keeps the process and temperature of a sign-off corner and swaps either the passive corner or the supply. They are defined in `benches/crossings/crossings.toml`, which includes the project's sign-off configuration and adds these five corners:
 
 | Corner | Process | Supply | Temperature | Resistors, capacitors and HBT |
 |---|---|---|---|---|
@@ -8,8 +8,9 @@ The sign-off corners pair the slow process with the low supply, cold and the wor
 | ff_hot_wcs | ff | 1.32 V | 85 C | wcs |
 | ss_cold_high_supply | ss | 1.32 V | -40 C | wcs |
 | ff_hot_low_supply | ff | 1.08 V | 85 C | bcs |
+| ss_hot_bcs | ss | 1.08 V | 85 C | bcs |
 
-The crossings are not part of the sign-off and are not run in CI. They give you an early look at the rows that are sensitive to a corner the sign-off does not reach.
+The crossings are not part of the sign-off and are not run in CI. They give you an early look at the rows that are sensitive to a corner the sign-off does not reach. The band sits highest at ss_hot_bcs, where the best-case capacitors lift it above ss_hot, and lowest at ff_hot_wcs, so the whole circuit runs there as well and its tune_low and tune_high rows place the band's edges.
 
 ## Running the crossings
 
@@ -20,15 +21,18 @@ rm -rf build/crossings
 make crossings > build/crossings.console.log 2>&1
 ```
 
-The target first builds `all`, which redraws the layout and writes the extracted netlists again. It then runs the shortest bench of each block (pair_op, tank, det_trip, comparator, lo_div, lo_loop, seed_noise and idle) once at each crossing, one simulation at a time:
+The target first builds `all`, which redraws the layout and writes the extracted netlists again. `scripts/crossings.sh` then runs the shortest bench of each block (pair_op, tank, det_trip, comparator, lo_div, lo_loop, seed_noise and idle) once at each crossing, and top at ss_hot_bcs and ff_hot_wcs, one simulation at a time:
 
 ```
 signoff sim -j 1 benches/crossings/crossings.toml BENCH --corner CORNER --out build/crossings/BENCH-CORNER
+signoff sim -j 1 benches/crossings/crossings.toml top --corner CORNER --at step_ceiling=5p --out build/crossings/top-CORNER
 ```
+
+top runs with a 5 ps step ceiling, because its default 10 ps reads the frequency 3 to 5 MHz low, and a band edge needs the finer reading. Each of these two runs takes about 26 minutes, so the configuration doubles every time-out.
 
 The output of each run is kept in `build/crossings/BENCH-CORNER.log` and appended to `build/crossings/summary.txt` after a line that names the bench and the corner. Remove the folder before you start, or the summary will hold old runs as well.
 
-A failed run or a missed row does not stop the target. When every run has finished, it prints `crossings: missed or failed:` followed by the runs concerned and exits with status 1, which make reports as `Error 1`. The summary gives the figures behind each name. (The run below was made before a fix that names each run once, so its console line names pair_op-ss_cold_bcs and comparator-ss_cold_bcs twice each.)
+A failed run or a missed row does not stop the target. The rows that the specification holds at tt alone (main_band_tt and idd_cal) and the stretch row pushing are printed for top but not judged at a crossing. When every run has finished, the target prints `crossings: missed or failed:` followed by the runs concerned and exits with status 1, which make reports as `Error 1`. The summary gives the figures behind each name. (The run below was made before a fix that names each run once, so its console line names pair_op-ss_cold_bcs and comparator-ss_cold_bcs twice each.)
 
 Drawn cells are simulated on their extracted netlists and the other cells on their schematics. The pair and the tail DAC use Magic's netlists with their parallel fingers merged, as `make layout-netlist` writes them. signoff marks every row of these runs "on the schematic", names the cells that it took from their schematics (nbias for pair_op and tank) and prints "Not a sign-off".
 
