@@ -208,6 +208,11 @@ The plan was reviewed before design work began, by reading and hand calculation,
      - Low
      - A row on the staircase's settled amplitude at code 31. Code 31 now dwells 150 ns, because at ss_cold it settles only after about 115 ns from rest. pair_voltage_limit stays printed with its record.
      - model_amp row dac_range (at least 0.95 V).
+   * - X1
+     - At ss_hot_bcs, top gave 2.4033 GHz at vtune 0.1 V.
+     - High
+     - Varactor w from 9.35 to 9.52 um lowers the band 15 MHz (note "Band missed 2.400 GHz at ss, hot, best-case passives").
+     - top at ss_hot_bcs in make crossings.
    * - V1
      - Plan not built (AC-coupled varactor gates): the gates' precharge releases before the tank common mode falls after en, so the band is 30 to 120 MHz off when top reads it and drifts for 25 to 75 us.
      - High
