@@ -285,3 +285,7 @@ The figures below were measured on an 8-core machine on 2026-12-24.
      - 1228 s wall
    * - whole CI on a clean clone of b94f2c4 (``.ci/run``), SIGNOFF OPEN with every failure on the pending list
      - 1348 s wall (signoff's rows 968 s, its planted faults 256 s)
+   * - top at ss_hot_bcs and ff_hot_wcs with a 5 ps step ceiling (``make crossings`` on the sources of 7642861)
+     - 16 and 20 min wall, one simulation at a time
+   * - ``make crossings`` on the sources of 7642861, eight short benches at five crossings and top at two
+     - 66 min wall

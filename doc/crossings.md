@@ -28,96 +28,110 @@ signoff sim -j 1 benches/crossings/crossings.toml BENCH --corner CORNER --out bu
 signoff sim -j 1 benches/crossings/crossings.toml top --corner CORNER --at step_ceiling=5p --out build/crossings/top-CORNER
 ```
 
-top runs with a 5 ps step ceiling, because its default 10 ps reads the frequency 3 to 5 MHz low, and a band edge needs the finer reading. Each of these two runs takes about 26 minutes, so the configuration doubles every time-out.
+top runs with a 5 ps step ceiling, because its default 10 ps reads the frequency 3 to 5 MHz low, and a band edge needs the finer reading. The configuration doubles every time-out for these runs.
 
 The output of each run is kept in `build/crossings/BENCH-CORNER.log` and appended to `build/crossings/summary.txt` after a line that names the bench and the corner. Remove the folder before you start, or the summary will hold old runs as well.
 
-A failed run or a missed row does not stop the target. The rows that the specification holds at tt alone (main_band_tt and idd_cal) and the stretch row pushing are printed for top but not judged at a crossing. When every run has finished, the target prints `crossings: missed or failed:` followed by the runs concerned and exits with status 1, which make reports as `Error 1`. The summary gives the figures behind each name. (The run below was made before a fix that names each run once, so its console line names pair_op-ss_cold_bcs and comparator-ss_cold_bcs twice each.)
+A failed run or a missed row does not stop the target. The rows that the specification holds at tt alone (main_band_tt and idd_cal) and the stretch row pushing are printed for top but not judged at a crossing. When every run has finished, the target prints `crossings: missed or failed:` followed by the runs concerned and exits with status 1, which make reports as `Error 1`. The summary gives the figures behind each name.
 
-Drawn cells are simulated on their extracted netlists and the other cells on their schematics. The pair and the tail DAC use Magic's netlists with their parallel fingers merged, as `make layout-netlist` writes them. signoff marks every row of these runs "on the schematic", names the cells that it took from their schematics (nbias for pair_op and tank) and prints "Not a sign-off".
+Drawn cells are simulated on their extracted netlists and the other cells on their schematics. The pair and the tail DAC use Magic's netlists with their parallel fingers merged, as `make layout-netlist` writes them. signoff prints "Not a sign-off" for every run, and marks a run's rows "on the schematic" where it took a cell from its schematic (the kit inverters, the LO path and the pin buffers).
 
-The run of 2026-12-24 took 20 minutes. det_trip and lo_div took about two minutes at each corner, 17 minutes together, and every other run finished in under half a minute.
+The run below took 66 minutes. The short benches took 29 minutes, of which det_trip and lo_div took about two and a half minutes at each corner, and top took 16 minutes at ss_hot_bcs and 20 minutes at ff_hot_wcs.
 
-## Results of 2026-12-24
+## Results
 
-Every figure below was made by `make crossings` on 2026-12-24 at commit 16e4c2a, so each cell comes from `signoff sim -j 1 benches/crossings/crossings.toml BENCH --corner CORNER --out build/crossings/BENCH-CORNER` with the bench named in the heading and the corner named in the column. A figure is followed by met or missed against the bound. A run that gave no value is marked "not measured", and its error is given under Missed rows and failed runs.
-
-After this run the tank bench stopped using an operating point for its biased copy of the core (see the note "Tank bench hung at ff_hot and ss_hot"). The tank was run again at the four crossings with `signoff sim -j 1 benches/crossings/crossings.toml tank --corner CORNER`, and every tank figure below came out the same to four digits.
+Every figure below was made by `make crossings` on 2026-12-25 on the sources of commit 7642861, so each cell comes from `signoff sim -j 1 benches/crossings/crossings.toml BENCH --corner CORNER --out build/crossings/BENCH-CORNER` with the bench named in the heading and the corner named in the column, and top's with `--at step_ceiling=5p` as well. A figure is followed by met or missed against the bound.
 
 ### pair_op
 
-| Row | Bound | ss_cold_bcs | ff_hot_wcs | ss_cold_high_supply | ff_hot_low_supply |
-|---|---|---|---|---|---|
-| pair_tail_headroom | at least 0.12 V | 0.1254 V, met | 0.2236 V, met | 0.2009 V, met | 0.1513 V, met |
-| pair_gm_nmos | at least 8.7 mS | 9.743 mS, met | 11.30 mS, met | 10.82 mS, met | 10.62 mS, met |
-| pair_gm_pmos | at least 8.7 mS | 12.69 mS, met | 13.54 mS, met | 14.02 mS, met | 12.57 mS, met |
-| pair_voltage_limit | at least 0.65 V | 0.6397 V, missed | 1.223 V, met | 0.9437 V, met | 0.9115 V, met |
-| dac_full_scale_slope | at most 10 % | 7.678 %, met | 4.719 %, met | 6.102 %, met | 8.163 %, met |
+| Row | Bound | ss_cold_bcs | ff_hot_wcs | ss_cold_high_supply | ff_hot_low_supply | ss_hot_bcs |
+|---|---|---|---|---|---|---|
+| pair_tail_headroom | at least 0.12 V | 0.1253 V, met | 0.2233 V, met | 0.2008 V, met | 0.1511 V, met | 0.127 V, met |
+| pair_gm_nmos | at least 8.7 mS | 9.671 mS, met | 11.16 mS, met | 10.74 mS, met | 10.49 mS, met | 9.497 mS, met |
+| pair_gm_pmos | at least 8.7 mS | 12.67 mS, met | 13.49 mS, met | 13.99 mS, met | 12.53 mS, met | 11.31 mS, met |
+| pair_voltage_limit | at least 0.65 V | 0.64 V, missed | 1.224 V, met | 0.9439 V, met | 0.9121 V, met | 0.7201 V, met |
+| dac_full_scale_slope | at most 10 % | 7.687 %, met | 4.723 %, met | 6.103 %, met | 8.201 %, met | 12.6 %, missed |
 
 ### tank
 
-| Row | Bound | ss_cold_bcs | ff_hot_wcs | ss_cold_high_supply | ff_hot_low_supply |
-|---|---|---|---|---|---|
-| tank_rp_low_tune | at least 230 ohm | 274.6 ohm, met | 255.5 ohm, met | 265.5 ohm, met | 263.0 ohm, met |
-| tank_rp_high_tune | at least 230 ohm | 404.6 ohm, met | 325.9 ohm, met | 365.4 ohm, met | 368.8 ohm, met |
-| tank_q_low_tune | at least 7.5 | 9.021, met | 8.762, met | 8.891, met | 8.863, met |
-| tank_q_high_tune | at least 7.5 | 11.06, met | 9.936, met | 10.53, met | 10.53, met |
+| Row | Bound | ss_cold_bcs | ff_hot_wcs | ss_cold_high_supply | ff_hot_low_supply | ss_hot_bcs |
+|---|---|---|---|---|---|---|
+| tank_rp_low_tune | at least 230 ohm | 265.2 ohm, met | 244.1 ohm, met | 256.7 ohm, met | 251 ohm, met | 267.8 ohm, met |
+| tank_rp_high_tune | at least 230 ohm | 384.8 ohm, met | 314 ohm, met | 349.4 ohm, met | 350.9 ohm, met | 370.2 ohm, met |
+| tank_q_low_tune | at least 7.5 | 8.741, met | 8.371, met | 8.62, met | 8.463, met | 8.748, met |
+| tank_q_high_tune | at least 7.5 | 10.63, met | 9.535, met | 10.15, met | 10.03, met | 10.3, met |
 
 ### det_trip
 
-| Row | Bound | ss_cold_bcs | ff_hot_wcs | ss_cold_high_supply | ff_hot_low_supply |
-|---|---|---|---|---|---|
-| det_trip_window | 0.75 V to 0.85 V | 0.8264 V, met | 0.8170 V, met | 0.8088 V, met | 0.8404 V, met |
-| det_trip_harmonic | at most 15 mV | 5.156 mV, met | 6.094 mV, met | 5.156 mV, met | 7.969 mV, met |
+| Row | Bound | ss_cold_bcs | ff_hot_wcs | ss_cold_high_supply | ff_hot_low_supply | ss_hot_bcs |
+|---|---|---|---|---|---|---|
+| det_trip_window | at least 0.75, at most 0.85 V | 0.8182 V, met | 0.8076 V, met | 0.7971 V, met | 0.8311 V, met | 0.8182 V, met |
+| det_trip_harmonic | at most 15 mV | 6.094 mV, met | 5.156 mV, met | 4.219 mV, met | 8.906 mV, met | 8.906 mV, met |
 
 ### comparator
 
-| Row | Bound | ss_cold_bcs | ff_hot_wcs | ss_cold_high_supply | ff_hot_low_supply |
-|---|---|---|---|---|---|
-| comparator_offset | -4 mV to 4 mV | not measured | 0.3711 mV, met | 0.5664 mV, met | 0.3320 mV, met |
-| comparator_delay | at most 5 ns | not measured | 0.4827 ns, met | 0.6930 ns, met | 0.7879 ns, met |
+| Row | Bound | ss_cold_bcs | ff_hot_wcs | ss_cold_high_supply | ff_hot_low_supply | ss_hot_bcs |
+|---|---|---|---|---|---|---|
+| comparator_offset | at least -4, at most 4 mV | -0.293 mV, met | -0.01953 mV, met | -0.3516 mV, met | -0.09766 mV, met | -0.2344 mV, met |
+| comparator_delay | at most 5 ns | 1.87 ns, met | 0.5225 ns, met | 0.7592 ns, met | 0.8588 ns, met | 1.555 ns, met |
 
 ### lo_div
 
-| Row | Bound | ss_cold_bcs | ff_hot_wcs | ss_cold_high_supply | ff_hot_low_supply |
-|---|---|---|---|---|---|
-| lo_divide_low_swing | 1.99 to 2.01 | 2, met | 2, met | 2, met | 2, met |
-| lo_divide_high_swing | 1.99 to 2.01 | 2, met | 2, met | 2, met | 2, met |
-| lo_pin_swing_low | at least 1 | 1, met | 1, met | 1, met | 1, met |
-| lo_pin_swing_high | at least 1 | 1, met | 1, met | 1, met | 1, met |
+| Row | Bound | ss_cold_bcs | ff_hot_wcs | ss_cold_high_supply | ff_hot_low_supply | ss_hot_bcs |
+|---|---|---|---|---|---|---|
+| lo_divide_low_swing | at least 1.99, at most 2.01 | 2, met | 2, met | 2, met | 2, met | 2, met |
+| lo_divide_high_swing | at least 1.99, at most 2.01 | 2, met | 2, met | 2, met | 2, met | 2, met |
+| lo_pin_swing_low | at least 1 | 1, met | 1, met | 1, met | 1, met | 1, met |
+| lo_pin_swing_high | at least 1 | 1, met | 1, met | 1, met | 1, met | 1, met |
 
 ### lo_loop
 
-| Row | Bound | ss_cold_bcs | ff_hot_wcs | ss_cold_high_supply | ff_hot_low_supply |
-|---|---|---|---|---|---|
-| lo_bias_stability | at least 60 deg | 78.90 deg, met | 86.10 deg, met | 79.86 deg, met | 82.71 deg, met |
+| Row | Bound | ss_cold_bcs | ff_hot_wcs | ss_cold_high_supply | ff_hot_low_supply | ss_hot_bcs |
+|---|---|---|---|---|---|---|
+| lo_bias_stability | at least 60 deg | 78.9 deg, met | 86.1 deg, met | 79.86 deg, met | 82.71 deg, met | 81.76 deg, met |
 
 ### seed_noise
 
-| Row | Bound | ss_cold_bcs | ff_hot_wcs | ss_cold_high_supply | ff_hot_low_supply |
-|---|---|---|---|---|---|
-| seed_sized_from_noise | 0.5 to 2.0 | 0.9376, met | 0.8717, met | 0.9121, met | 0.8236, met |
+| Row | Bound | ss_cold_bcs | ff_hot_wcs | ss_cold_high_supply | ff_hot_low_supply | ss_hot_bcs |
+|---|---|---|---|---|---|---|
+| seed_sized_from_noise | at least 0.5, at most 2 | 0.9275, met | 0.8561, met | 0.9011, met | 0.813, met | 0.759, met |
 
 ### idle
 
-| Row | Bound | ss_cold_bcs | ff_hot_wcs | ss_cold_high_supply | ff_hot_low_supply |
-|---|---|---|---|---|---|
-| idle_current | at most 5 uA | 0.1025 uA, met | 0.7260 uA, met | 0.1116 uA, met | 0.6541 uA, met |
+| Row | Bound | ss_cold_bcs | ff_hot_wcs | ss_cold_high_supply | ff_hot_low_supply | ss_hot_bcs |
+|---|---|---|---|---|---|---|
+| idle_current | at most 5 uA | 0.1018 uA, met | 0.7312 uA, met | 0.111 uA, met | 0.6585 uA, met | 0.1603 uA, met |
 
-## Missed rows and failed runs
+### top
 
-The make ended with `crossings: missed or failed: pair_op-ss_cold_bcs pair_op-ss_cold_bcs comparator-ss_cold_bcs comparator-ss_cold_bcs`. Every missed row and every row left without a value is listed in `signoff/pending`.
+| Figure or row | Bound | ss_hot_bcs | ff_hot_wcs |
+|---|---|---|---|
+| calibrated code | | 18 | 14 |
+| amp_centred, amplitude at vtune 0.6 V | 0.72 to 0.88 V | 0.8107 V, met | 0.7886 V, met |
+| frequency at vtune 0.6 V | | 2.5100 GHz | 2.3412 GHz |
+| tune_low, frequency at vtune 0.1 V | at most 2.4 GHz | 2.3879 GHz, met | 2.2761 GHz, met |
+| tune_high, frequency at vtune 1.1 V | at least 2.4835 GHz | 2.7416 GHz, met | 2.5255 GHz, met |
+| amp_band_low, amplitude at 2.400 GHz | 0.65 to 0.95 V | 0.7704 V, met | 0.8163 V, met |
+| amp_band_high, amplitude at 2.4835 GHz | 0.65 to 0.95 V | 0.8012 V, met | 0.8503 V, met |
+| supply_moved_amplitude | 0.65 to 0.95 V | 0.9298 V (1.32 V), met | 0.7084 V (1.08 V), met |
+| startup_cal | at most 1 us | 0.527 us, met | 0.527 us, met |
+| startup_lo | at most 1 us | 0.0615 us, met | 0.0533 us, met |
+| main_divide_all | 1.99 to 2.01 | 2.000, met | 2.000, met |
+| first_trial_settled | at least 20 ns | 138.3 ns, met | 141.7 ns, met |
+| strobe_settled | at most 10 mV | 0.558 mV, met | 3.88 mV, met |
+| pushing_window_settled | at most 5 MHz/V | 1.08 MHz/V, met | 1.10 MHz/V, met |
+| supply current, calibrated | | 3.93 mA | 4.53 mA |
+| in-circuit trip | | 0.816 V | 0.795 V |
+| tank common-mode second harmonic, largest plateau | | 18.3 mV | 45.3 mV |
 
-One row was missed. pair_voltage_limit gave 0.6397 V at ss_cold_bcs against at least 0.65 V. It is the same miss as at the sign-off corner ss_cold, and the note "NMOS-side voltage limit below 0.65 V at ss_cold" gives the attempts to close it.
+The vtune that gives 2.400 GHz is 0.168 V at ss_hot_bcs, and the vtune that gives 2.4835 GHz is 1.007 V at ff_hot_wcs. Both runs were read trial by trial and cycle by cycle. In the 20 ns before each strobe the cycle peaks spread by at most 1.0 mV, vpk - vrep at each strobe had the sign of the level that it settled to, the code changed only at the trials (16, 24, 20, 18, 19, 18 at ss_hot_bcs and 16, 8, 12, 14, 15, 14 at ff_hot_wcs) and then held, and the tank's common mode sat at 0.63 V and 0.94 V.
 
-One run gave no value for its rows:
+## Missed rows
 
-| Bench | Corner | Error reported by signoff |
-|---|---|---|
-| comparator | ss_cold_bcs | The measures fall_time and rise_time found nothing, and the other figures rest on them. |
+The make ended with `crossings: missed or failed: pair_op-ss_cold_bcs pair_op-ss_hot_bcs`. Every run gave a value for each of its rows, and both missed rows are listed in `signoff/pending`.
 
-The comparator run at ss_cold_bcs did complete its offset search, and the run log shows the search ending at 5.57 mV, outside the 4 mV bound. signoff recorded no value for either comparator row, because the delay measures that followed found no transition of q.
+pair_voltage_limit gave 0.640 V at ss_cold_bcs against at least 0.65 V. It is the same miss as at the sign-off corner ss_cold, and the note "NMOS-side voltage limit below 0.65 V at ss_cold" gives the attempts to close it.
 
-The cause was the bench's start from an operating point with the comparator's latch at mid-rail, and the NOR latch's state-dependent load on the StrongARM's outputs (note "Comparator offset came from its latch"). After the bench and the latch were mended, the comparator alone was run once more at this crossing (`signoff sim -j 1 benches/crossings/crossings.toml comparator --corner ss_cold_bcs` at a020587): the offset was 0.020 mV from above and -0.020 mV from below (0 mV, within the bisection's 0.039 mV step), and the decision took 1.77 ns, so both rows are met there. The other crossings were not run again.
+dac_full_scale_slope gave 12.6 % at ss_hot_bcs against at most 10 %. V(tail) at code 31 is 0.127 V there, against the 0.12 V down to which the DAC's units are meant to stay saturated. It has not been worked on.
 
-The earlier run at commit 1db0a54 also lost the tank at both ff crossings and idle at both ss_cold crossings. These were fixed as the notes "Tank bench hung at ff_hot and ss_hot" and "Idle current had no operating point at ss_cold" describe, and every one of those runs gave its figures here.
+The run before the varactors were widened (note "Band missed 2.400 GHz at ss, hot, best-case passives") gave 2.4033 GHz at vtune 0.1 V at ss_hot_bcs, and tune_low was missed there.
