@@ -242,7 +242,7 @@ The plan was reviewed before design work began, by reading and hand calculation,
 Run times
 ---------
 
-The figures below were measured on an 8-core machine on 2026-12-24.
+The figures below were measured on an 8-core machine on 2026-12-24 and 2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -289,3 +289,5 @@ The figures below were measured on an 8-core machine on 2026-12-24.
      - 16 and 20 min wall, one simulation at a time
    * - ``make crossings`` on the sources of 7642861, eight short benches at five crossings and top at two
      - 66 min wall
+   * - whole CI on a clean clone of 7642861 (``.ci/run``), SIGNOFF OPEN with every failure on the pending list
+     - 2110 s wall (signoff's rows 1553 s, its planted faults 377 s)

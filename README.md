@@ -79,35 +79,35 @@ Note that PSP gives a multi-finger device less capacitance than the same fingers
 
 ## Results
 
-Every figure below is from the run of `.ci/run` on a clean clone of commit b94f2c4 on 2026-12-25 (`signoff run signoff/bauvco.toml`, 968 s for its rows and 256 s for its planted faults on 8 cores). CI ended with exit 0 after 1348 s of wall time. bauvco was SIGNOFF OPEN with its only failure, pair_voltage_limit at ss_cold, on the pending list, and every drawn cell was SIGNOFF PASS. The view column says what was simulated. "Extracted" means that every drawn block ran as its extraction: vco_pair, vco_varactor, vco_caps and tail_dac as the drawn core with the routing between them and the tank nets' routing resistance, and the detector, comparator and nbias as Magic's extraction of each cell. The LO path and the pin buffers ran from their schematics. The calibrated code, the in-circuit trip, f_mid away from tt and the common-mode second harmonic are printed by the top bench and judged by no row.
+Every figure below is from the run of `.ci/run` on a clean clone of commit 7642861 on 2026-12-25 (`signoff run signoff/bauvco.toml`, 1553 s for its rows and 377 s for its planted faults on 8 cores). CI ended with exit 0 after 2110 s of wall time. bauvco was SIGNOFF OPEN with its only failure, pair_voltage_limit at ss_cold, on the pending list, and every drawn cell was SIGNOFF PASS. The view column says what was simulated. "Extracted" means that every drawn block ran as its extraction: vco_pair, vco_varactor, vco_caps and tail_dac as the drawn core with the routing between them and the tank nets' routing resistance, and the detector, comparator and nbias as Magic's extraction of each cell. The LO path and the pin buffers ran from their schematics. The calibrated code, the in-circuit trip, f_mid away from tt and the common-mode second harmonic are printed by the top bench and judged by no row.
 
 | figure | view | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
 | calibrated code | extracted | | 15 | 19 | 17 | 14 |
-| amplitude, differential peak (V) | extracted | 0.72 to 0.88 | 0.787 | 0.792 | 0.786 | 0.790 |
+| amplitude, differential peak (V) | extracted | 0.72 to 0.88 | 0.782 | 0.787 | 0.782 | 0.783 |
 | in-circuit trip (V) | extracted | | 0.809 | 0.801 | 0.804 | 0.805 |
-| largest strobe error, vpk - vrep referred to amplitude (mV) | extracted | at most 10 | 0.91 | 2.14 | 7.87 | 0.50 |
+| largest strobe error, vpk - vrep referred to amplitude (mV) | extracted | at most 10 | 0.79 | 2.00 | 7.43 | 0.51 |
 | first trial settled before its strobe (ns) | extracted | at least 20 | 138 | 125 | 137 | 142 |
-| amplitude at 2.400 GHz (V) | extracted | 0.65 to 0.95 | 0.776 | 0.757 | 0.749 | 0.806 |
-| amplitude at 2.4835 GHz (V) | extracted | 0.65 to 0.95 | 0.810 | 0.790 | 0.780 | 0.844 |
-| amplitude after the supply moves (V) | extracted | 0.65 to 0.95 | 0.832 (1.32 V) | 0.917 (1.32 V) | 0.902 (1.32 V) | 0.716 (1.08 V) |
-| f at vtune 0.6 V (GHz) | extracted | 2.400 to 2.4835 at tt | 2.4244 | 2.4873 | 2.4999 | 2.3686 |
-| f at vtune 0.1 V (GHz) | extracted | at most 2.400 | 2.3369 | 2.3645 | 2.3824 | 2.3025 |
-| f at vtune 1.1 V (GHz) | extracted | at least 2.4835 | 2.6493 | 2.7353 | 2.7250 | 2.5568 |
+| amplitude at 2.400 GHz (V) | extracted | 0.65 to 0.95 | 0.777 | 0.758 | 0.750 | 0.807 |
+| amplitude at 2.4835 GHz (V) | extracted | 0.65 to 0.95 | 0.811 | 0.791 | 0.781 | 0.845 |
+| amplitude after the supply moves (V) | extracted | 0.65 to 0.95 | 0.825 (1.32 V) | 0.912 (1.32 V) | 0.897 (1.32 V) | 0.711 (1.08 V) |
+| f at vtune 0.6 V (GHz) | extracted | 2.400 to 2.4835 at tt | 2.4095 | 2.4728 | 2.4854 | 2.3538 |
+| f at vtune 0.1 V (GHz) | extracted | at most 2.400 | 2.3224 | 2.3500 | 2.3679 | 2.2880 |
+| f at vtune 1.1 V (GHz) | extracted | at least 2.4835 | 2.6349 | 2.7216 | 2.7112 | 2.5419 |
 | calibration settled (us after en) | extracted | at most 1.0 | 0.527 | 0.527 | 0.527 | 0.527 |
-| divider toggling (us after en) | extracted | at most 1.0 | 0.055 | 0.086 | 0.062 | 0.052 |
-| calibrated supply current (mA) | extracted | at most 5.0 at tt | 4.04 | 3.67 | 3.87 | 4.49 |
-| tank common-mode second harmonic (mV) | extracted | | 13.2 | 31.4 | 21.6 | 49.9 |
-| supply pushing (MHz/V, stretch) | extracted | at most 20 | 247 | 336 | 298 | 207 |
-| frequency drift within a pushing window (MHz/V) | extracted | at most 5 | 1.25 | 0.53 | 0.47 | 1.49 |
+| divider toggling (us after en) | extracted | at most 1.0 | 0.055 | 0.087 | 0.062 | 0.052 |
+| calibrated supply current (mA) | extracted | at most 5.0 at tt | 4.04 | 3.66 | 3.86 | 4.49 |
+| tank common-mode second harmonic (mV) | extracted | | 13.1 | 31.3 | 21.7 | 49.3 |
+| supply pushing (MHz/V, stretch) | extracted | at most 20 | 247 | 337 | 298 | 206 |
+| frequency drift within a pushing window (MHz/V) | extracted | at most 5 | 1.42 | 0.57 | 0.60 | 1.60 |
 | supply current with en low (uA) | extracted | at most 5 | 0.15 | 0.11 | 0.17 | 0.72 |
-| phase noise at 1 MHz, estimate (dBc/Hz) | extracted | at most -112 (stretch -118) | -119.5 | -118.7 | -118.6 | -119.9 |
-| model amplitude error over max(10%, 30 mV), worst code | model against extracted core and nbias | at most 1 | 0.47 | 0.50 | 0.74 | 0.59 |
-| amplitude at code 31 (V) | extracted core and nbias alone | at least 0.95 | 1.066 | 0.966 | 0.983 | 1.149 |
-| tank Rp at vtune 0.1 V (ohm) | extracted core and nbias | at least 230 | 256 | 266 | 269 | 249 |
-| tank Q at vtune 0.1 V | extracted core and nbias | at least 7.5 | 8.54 | 8.78 | 8.80 | 8.42 |
-| tank Rp at vtune 1.1 V (ohm) | extracted core and nbias | at least 230 | 352 | 384 | 370 | 320 |
-| tank Q at vtune 1.1 V | extracted core and nbias | at least 7.5 | 10.10 | 10.66 | 10.35 | 9.58 |
+| phase noise at 1 MHz, estimate (dBc/Hz) | extracted | at most -112 (stretch -118) | -119.6 | -118.7 | -118.6 | -119.9 |
+| model amplitude error over max(10%, 30 mV), worst code | model against extracted core and nbias | at most 1 | 0.45 | 0.49 | 0.26 | 0.88 |
+| amplitude at code 31 (V) | extracted core and nbias alone | at least 0.95 | 1.063 | 0.9645 | 0.980 | 1.145 |
+| tank Rp at vtune 0.1 V (ohm) | extracted core and nbias | at least 230 | 253 | 263 | 266 | 246 |
+| tank Q at vtune 0.1 V | extracted core and nbias | at least 7.5 | 8.50 | 8.73 | 8.75 | 8.37 |
+| tank Rp at vtune 1.1 V (ohm) | extracted core and nbias | at least 230 | 348 | 380 | 367 | 316 |
+| tank Q at vtune 1.1 V | extracted core and nbias | at least 7.5 | 10.05 | 10.61 | 10.31 | 9.53 |
 | 2 (Vcm - V(tail)) at code 31 (V) | extracted pair, DAC and nbias | at least 0.65 | 0.926 | 0.593 | 0.670 | 1.299 |
 | DAC full-scale change for V(tail) +-30 mV (%) | extracted pair, DAC and nbias | at most 10 | 5.9 | 6.7 | 8.5 | 5.5 |
 | worst DAC code step settling (ns) | extracted DAC and nbias | at most 10 | 4.36 | 3.79 | 2.78 | 5.80 |
@@ -119,7 +119,7 @@ Every figure below is from the run of `.ci/run` on a clean clone of commit b94f2
 
 The mismatch rows ran on fixed seeds in the same CI run. The detector's trip amplitude has a sigma of 8.4 mV over 40 samples at tt (limit 25 mV), drawn on the extracted detector and comparator. The smallest tail DAC code step over 20 samples at tt is 0.935 LSB, so every step is positive. The lowest V(tail) over 20 samples of the extracted nbias and the pair is 0.136 V at ss_cold (limit 0.12 V).
 
-The in-circuit trip, interpolated between the two trials that bracket it, lies within 5 mV of det_trip's trip at tt, ss_cold and ss_hot, and 16 mV below it at ff_hot, the same gap as the schematic path had (0.802 V against 0.818 V in the CI run of ab1b321). Each trial's vpk - vrep at its strobe has the sign of the level that it settles to, at every corner. The three drawn cells' own rows, run on their extractions in the same CI run, are below.
+The in-circuit trip, interpolated between the two trials that bracket it, lies within 5 mV of det_trip's trip at tt, ss_cold and ss_hot, and 17 mV below it at ff_hot, about the gap that the schematic path had (0.802 V against 0.818 V in the CI run of ab1b321). Each trial's vpk - vrep at its strobe has the sign of the level that it settles to, except one trial at ss_hot. There code 18 settles 1.6 mV of amplitude below the in-circuit trip, its vpk - vrep read +0.56 mV at the strobe against the -0.53 mV that it settles to, and the search kept code 17 (0.782 V) where a settled decision would have kept code 18 (0.803 V). The three drawn cells' own rows, run on their extractions in the same CI run, are below.
 
 | row, cell alone | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -127,11 +127,13 @@ The in-circuit trip, interpolated between the two trials that bracket it, lies w
 | comparator offset (mV) | -4 to 4 | -0.21 | -0.29 | -0.02 |
 | nbias vbn at the 25 uA reference (V) | 0.770 to 0.895 | 0.847 | 0.884 | 0.784 |
 
-Every row is met at every corner except pair_voltage_limit at ss_cold, a static proxy that stands in `signoff/pending` with four recorded attempts, while the whole circuit calibrates to 0.792 V there and the staircase reaches 0.966 V at code 31. The pushing stretch row is missed, because the tank common mode follows the supply. The largest strobe error, 7.87 mV at ss_hot, belongs to the trial at code 24, about 100 mV above the trip, where vpk - vrep read 38.6 mV at the strobe against the 41.3 mV that it settles to. The search's testbench gives no failure and no unknown output after reset, and the routed search logic has 0.865 ns of setup slack and 0.112 ns of hold slack over the slow and fast corners with a 5% derate, with no route violation. All three planted faults of the macro's configuration were caught. `signoff/pending` lists every open item. The datasheet is `doc/datasheet.md`.
+Every row is met at every corner except pair_voltage_limit at ss_cold, a static proxy that stands in `signoff/pending` with four recorded attempts, while the whole circuit calibrates to 0.787 V there and the staircase reaches 0.9645 V at code 31. The pushing stretch row is missed, because the tank common mode follows the supply. The largest strobe error, 7.43 mV at ss_hot, belongs to the trial at code 24, about 100 mV above the trip, where vpk - vrep read 37.2 mV at the strobe against the 39.7 mV that it settles to. The search's testbench gives no failure and no unknown output after reset, and the routed search logic has 0.865 ns of setup slack and 0.112 ns of hold slack over the slow and fast corners with a 5% derate, with no route violation. All three planted faults of the macro's configuration were caught. `signoff/pending` lists every open item. The datasheet is `doc/datasheet.md`.
 
 With vrefp moved by the detector's +3 sigma trip shift (22 mV), top at ss_cold calibrates to code 20 (0.812 V) and reaches 0.938 V after the supply moves to 1.32 V (`signoff sim -j 1 signoff/bauvco.toml top --corner ss_cold --at vrefp_v=0.867`, outside CI, recorded in the design review under E8).
 
-The top bench took 10.4 minutes of CPU at tt on the first drawn core (`signoff sim -j 1 signoff/bauvco.toml top --corner tt` at c947473, 0.955 us of transient), and 10.1 minutes at ss_cold on the redrawn core (the vrefp run above). With the calibration path extracted as well it took 7.2 minutes at ss_cold (`signoff sim -j 1 signoff/bauvco.toml top --corner ss_cold` on the sources of 592f512). Its frequencies read 3 to 5 MHz low against a 5 ps step ceiling (top at tt at both ceilings, 2026-12-24, in the note "Top bench overran its time-out").
+The band sits highest at ss, 1.08 V and 85 C with best-case passives, and lowest at ff, 1.32 V and 85 C with worst-case passives, two crossings that the sign-off corners do not reach. There the whole circuit with a 5 ps step ceiling gives 2.3879 GHz at vtune 0.1 V and 2.5255 GHz at vtune 1.1 V, and meets each of its rows that the specification holds at every corner (`make crossings` on the sources of 7642861, recorded in `doc/crossings.md`).
+
+The top bench took 10.4 minutes of CPU at tt on the first drawn core (`signoff sim -j 1 signoff/bauvco.toml top --corner tt` at c947473, 0.955 us of transient), and 10.1 minutes at ss_cold on the redrawn core (the vrefp run above). With the calibration path extracted as well it took 7.2 minutes at ss_cold (`signoff sim -j 1 signoff/bauvco.toml top --corner ss_cold` on the sources of 592f512). Its frequencies read 3 to 5 MHz low against a 5 ps step ceiling (top at tt at both ceilings, 2026-12-24, in the note "Top bench overran its time-out"). At a 5 ps ceiling it took 16 minutes at ss_hot_bcs and 20 minutes at ff_hot_wcs (the crossing runs above).
 
 ## Running it
 

@@ -38,29 +38,29 @@ With en low, every path from vdd is off and the macro draws leakage only. The ta
 
 ## Performance
 
-Every figure below comes from the run of `.ci/run` on a clean clone of commit b94f2c4 on 2026-12-25 (`signoff run signoff/bauvco.toml`). The view column says what was simulated. "Extracted" means the drawn core's extraction (pair, varactors, fixed capacitors and tail DAC with their routing, and the routing resistance of the tank nodes) together with the extracted detector, comparator and nbias, with the LO path and the pin buffers from their schematics. "Extracted core alone" is the drawn core with the extracted nbias and the coil, without the detector and the LO loads. "Model" is the Verilog-A model with that corner's parameters.
+Every figure below comes from the run of `.ci/run` on a clean clone of commit 7642861 on 2026-12-25 (`signoff run signoff/bauvco.toml`). The view column says what was simulated. "Extracted" means the drawn core's extraction (pair, varactors, fixed capacitors and tail DAC with their routing, and the routing resistance of the tank nodes) together with the extracted detector, comparator and nbias, with the LO path and the pin buffers from their schematics. "Extracted core alone" is the drawn core with the extracted nbias and the coil, without the detector and the LO loads. "Model" is the Verilog-A model with that corner's parameters.
 
 | figure | view | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
 | supply, temperature | | 1.20 V, 27 C | 1.08 V, -40 C | 1.08 V, 85 C | 1.32 V, 85 C |
 | calibrated code | extracted | 15 | 19 | 17 | 14 |
-| calibrated amplitude, differential peak (V) | extracted | 0.787 | 0.792 | 0.786 | 0.790 |
-| frequency at vtune 0.1 V (GHz) | extracted | 2.3369 | 2.3645 | 2.3824 | 2.3025 |
-| frequency at vtune 0.6 V (GHz) | extracted | 2.4244 | 2.4873 | 2.4999 | 2.3686 |
-| frequency at vtune 1.1 V (GHz) | extracted | 2.6493 | 2.7353 | 2.7250 | 2.5568 |
-| tuning gain, vtune 0.35 to 0.85 V (MHz/V) | extracted | 306 | 400 | 361 | 230 |
-| supply pushing at vtune 0.6 V (MHz/V) | extracted | 247 | 336 | 298 | 207 |
+| calibrated amplitude, differential peak (V) | extracted | 0.782 | 0.787 | 0.782 | 0.783 |
+| frequency at vtune 0.1 V (GHz) | extracted | 2.3224 | 2.3500 | 2.3679 | 2.2880 |
+| frequency at vtune 0.6 V (GHz) | extracted | 2.4095 | 2.4728 | 2.4854 | 2.3538 |
+| frequency at vtune 1.1 V (GHz) | extracted | 2.6349 | 2.7216 | 2.7112 | 2.5419 |
+| tuning gain, vtune 0.35 to 0.85 V (MHz/V) | extracted | 306 | 401 | 361 | 229 |
+| supply pushing at vtune 0.6 V (MHz/V) | extracted | 247 | 337 | 298 | 206 |
 | calibration time after en (us) | extracted | 0.527 | 0.527 | 0.527 | 0.527 |
-| supply current, calibrated (mA) | extracted | 4.04 | 3.67 | 3.87 | 4.49 |
+| supply current, calibrated (mA) | extracted | 4.04 | 3.66 | 3.86 | 4.49 |
 | supply current, en low (uA) | extracted | 0.15 | 0.11 | 0.17 | 0.72 |
-| amplitude after the supply moves to the far end (V) | extracted | 0.832 | 0.917 | 0.902 | 0.716 |
-| tank Rp and Q at vtune 0.1 V (ohm, -) | extracted core alone | 256, 8.54 | 266, 8.78 | 269, 8.80 | 249, 8.42 |
-| phase noise at 1 MHz, estimate (dBc/Hz) | extracted | -119.5 | -118.7 | -118.6 | -119.9 |
-| amplitude step per code at the calibrated code (mV) | extracted core alone | 25.9 | 18.4 | 21.3 | 37.0 |
-| amplitude at code 31 (V) | extracted core alone | 1.066 | 0.966 | 0.983 | 1.149 |
-| model amplitude error, worst code, over max(10%, 30 mV) | model | 0.47 | 0.50 | 0.74 | 0.59 |
+| amplitude after the supply moves to the far end (V) | extracted | 0.825 | 0.912 | 0.897 | 0.711 |
+| tank Rp and Q at vtune 0.1 V (ohm, -) | extracted core alone | 253, 8.50 | 263, 8.73 | 266, 8.75 | 246, 8.37 |
+| phase noise at 1 MHz, estimate (dBc/Hz) | extracted | -119.6 | -118.7 | -118.6 | -119.9 |
+| amplitude step from the calibrated code to the next (mV) | extracted core alone | 26.5 | 21.6 | 22.6 | 35.9 |
+| amplitude at code 31 (V) | extracted core alone | 1.063 | 0.9645 | 0.980 | 1.145 |
+| model amplitude error, worst code, over max(10%, 30 mV) | model | 0.45 | 0.49 | 0.26 | 0.88 |
 
-Seven of the macro's eleven blocks are drawn. The LO path and the pin buffers are not drawn yet and the blocks are not yet assembled into one macro, so the whole macro has no area figure. The sizes below are the bounding boxes that `make layout` printed at 592f512.
+Seven of the macro's eleven blocks are drawn. The LO path and the pin buffers are not drawn yet and the blocks are not yet assembled into one macro, so the whole macro has no area figure. The sizes below are the bounding boxes that `make layout` printed at 7642861.
 
 | block | size (um) | area (um2) |
 |---|---|---|
@@ -75,7 +75,7 @@ The plots in this datasheet are drawn by `scripts/plots.py` from the output fold
 
 ## Amplitude per code
 
-The amplitude rises with the code from the oscillation's onset, between codes 2 and 3 at every corner, and flattens above about 0.9 V as the pair reaches its voltage limit. The calibration needs only the codes around 0.80 V, where one code moves the amplitude by 18 to 37 mV. The points are the extracted core alone (core, bias and coil, without the detector and LO loads) stepped down from code 31 at vtune 0.6 V, and the lines are the model with that corner's parameters.
+The amplitude rises with the code from the oscillation's onset, between codes 2 and 3 at every corner, and flattens above about 0.9 V as the pair reaches its voltage limit. The calibration needs only the codes around 0.80 V, where one code moves the amplitude by 22 to 36 mV. The points are the extracted core alone (core, bias and coil, without the detector and LO loads) stepped down from code 31 at vtune 0.6 V, and the lines are the model with that corner's parameters.
 
 ![Amplitude against code](amplitude-code.png)
 
@@ -83,20 +83,25 @@ The amplitude rises with the code from the oscillation's onset, between codes 2 
 
 The varactors alone cover the band at every corner. Because the tank's common mode sets the varactors' bias together with vtune, the band moves with process and temperature by about 130 MHz, and the locking loop must be able to drive vtune across 0.1 to 1.1 V. The calibrated amplitude stays between 0.75 and 0.85 V at the vtune that gives each band edge.
 
+The band sits highest with slow transistors at 1.08 V and 85 C with best-case capacitors, where vtune 0.1 V gives 2.388 GHz, and lowest with fast transistors at 1.32 V and 85 C with worst-case capacitors, where vtune 1.1 V gives 2.526 GHz. These two figures come from the whole circuit at a 5 ps step ceiling (`make crossings` on the sources of 7642861). The plotted curves come from a 10 ps ceiling, which reads 3 to 5 MHz low.
+
 ![Frequency against vtune](frequency-vtune.png)
 
 ## Phase noise
 
-The phase noise is an estimate from Leeson's formula with Rael's noise factor for the complementary pair, because ngspice has no periodic noise analysis. At each corner, the bench finds the calibrated code by replaying the search on transistors, and then reads Q and Rp from an AC run of the tank, the amplitude from a transient, and gamma and the tail's g_do from noise and operating-point runs. The kit gives the pair's PMOS a gamma of 1.36 to 1.93, so Rael's F is 6.5 to 12.3. Flicker noise of the pair is not included, so the estimate may be optimistic at small offsets.
+The phase noise is an estimate from Leeson's formula with Rael's noise factor for the complementary pair, because ngspice has no periodic noise analysis. At each corner, the bench finds the calibrated code by replaying the search on transistors, and then reads Q and Rp from an AC run of the tank, the amplitude from a transient, and gamma and the tail's g_do from noise and operating-point runs. The kit gives the pair's PMOS a gamma of 1.36 to 1.93, so Rael's F is 6.4 to 12.2. Flicker noise of the pair is not included, so the estimate may be optimistic at small offsets.
 
 | part of the estimate | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| loaded Q | 8.675 | 9.096 | 9.070 | 8.468 |
-| Rp (ohm) | 267.3 | 286.9 | 289.0 | 256.6 |
-| tail current (mA) | 1.891 | 1.821 | 1.978 | 2.093 |
+| calibrated code, replayed search | 16 | 19 | 17 | 14 |
+| loaded Q | 8.637 | 9.048 | 9.023 | 8.422 |
+| Rp (ohm) | 264.8 | 283.7 | 285.8 | 253.6 |
+| tail current (mA) | 2.001 | 1.821 | 1.978 | 2.093 |
 | gamma | 1.557 | 1.927 | 1.527 | 1.359 |
-| tail g_do (mS) | 34.3 | 42.8 | 31.7 | 31.4 |
-| Rael's F | 7.98 | 12.33 | 7.93 | 6.45 |
+| tail g_do (mS) | 36.4 | 42.8 | 31.7 | 31.4 |
+| Rael's F | 8.32 | 12.20 | 7.86 | 6.39 |
+
+The replayed search at tt keeps code 16, one above the whole circuit's code 15. In the whole circuit at tt, code 16 read -0.19 mV of vpk - vrep at its strobe against the comparator's -0.21 mV offset, so a small difference between the two benches decides that bit.
 
 ![Phase-noise estimate against offset](phase-noise.png)
 
@@ -106,7 +111,7 @@ The phase noise is an estimate from Leeson's formula with Rael's noise factor fo
 
 ```
 nvco outp outn vtune b4 b3 b2 b1 b0 en amp freq vdd 0 vco
-.model vco bauvco_model rp=282.67 ...
+.model vco bauvco_model rp=279.43 ...
 ```
 
 The code pins and en read high above half of vdd. The tail current of a code is I = N i_unit / (1 + sqrt(N i_unit / i_half)), where N counts the units that are on (1 + b0 + 2 b1 + 4 b2 + 8 b3 + 16 b4 with en high, the keep-alive unit included, and 0 with en low). It follows the DAC's compression, about 15% at full scale. The amplitude solves the describing-function balance of a pair whose differential current is current_gain I tanh(g0 v / (current_gain I)), with I the tail current of the code and g0 = gm_1ma (I / 1 mA)^gm_exponent. It is zero below a loop gain g0 rp of one, tends to (4/pi) current_gain I rp above it, and is clipped softly at a_lim with the order clip_order. The frequency is 1 / (2 pi sqrt(l_tank C)), with C = c_mid - c_swing tanh((vtune - v_mid) / v_width). The amplitude follows the code without delay, so the model does not show start-up or the envelope's settling.
@@ -114,9 +119,9 @@ The code pins and en read high above half of vdd. The tail current of a code is 
 The bench model_amp fits the parameters at each corner and writes them to `parameters.txt` in its run folder. The typical set is below.
 
 ```
-.model vco bauvco_model l_tank=2n rp=282.67 c_mid=2.1142p c_swing=0.3599p v_mid=0.6 v_width=0.4
+.model vco bauvco_model l_tank=2n rp=279.43 c_mid=2.1405p c_swing=0.3666p v_mid=0.6 v_width=0.4
 + v_cm=0.684 i_unit=0.1371m i_half=86.74m gm_1ma=6.129m gm_exponent=0.7029 current_gain=1.52
 + a_lim=1.3 clip_order=2
 ```
 
-These parameters describe the core alone at vtune 0.6 V. The frequency law comes from small-signal AC runs of the tank at the operating point, with a shift for the large-signal capacitance, so it reads about 20 MHz above the oscillating core at tt.
+These parameters describe the core alone at vtune 0.6 V. The frequency law comes from small-signal AC runs of the tank at the operating point, with a shift for the large-signal capacitance, so it reads about 11 MHz above the oscillating core at tt (2.4325 against 2.4215 GHz).
