@@ -87,17 +87,9 @@ layout-capacitance: layout-netlist
 	done | awk 'NR == 1 {schematic = $$1} NR == 2 {drawn = $$1} \
 		END {printf "layout-capacitance: schematic %.1f fF, drawn %.1f fF, added %.1f fF differential\n", schematic, drawn, drawn - schematic}'
 
-# run each block's shortest bench once at each crossing of the ranges, outside CI
-CROSSING_BENCHES := pair_op tank det_trip comparator lo_div lo_loop seed_noise idle
-CROSSING_CORNERS := ss_cold_bcs ff_hot_wcs ss_cold_high_supply ff_hot_low_supply ss_hot_bcs
-
-# run the whole circuit where the band sits highest and lowest, at a step ceiling fine enough for its edges
-CROSSING_TOP_CORNERS := ss_hot_bcs ff_hot_wcs
-CROSSING_TOP_AT := step_ceiling=5p
-
+# run each block's shortest bench once at each crossing of the ranges, and the whole circuit at two, outside CI
 crossings: all
-	CROSSING_BENCHES="$(CROSSING_BENCHES)" CROSSING_CORNERS="$(CROSSING_CORNERS)" \
-		CROSSING_TOP_CORNERS="$(CROSSING_TOP_CORNERS)" CROSSING_TOP_AT="$(CROSSING_TOP_AT)" bash scripts/crossings.sh
+	bash scripts/crossings.sh
 
 clean:
 	rm -rf $(BUILD)

@@ -8,6 +8,14 @@ config=benches/crossings/crossings.toml
 mkdir -p "$out"
 cd "$root"
 
+# Benches and corners
+# top runs only where the band sits highest and lowest, at a step ceiling fine
+# enough for its edges.
+benches=(pair_op tank det_trip comparator lo_div lo_loop seed_noise idle)
+corners=(ss_cold_bcs ff_hot_wcs ss_cold_high_supply ff_hot_low_supply ss_hot_bcs)
+top_corners=(ss_hot_bcs ff_hot_wcs)
+top_at=step_ceiling=5p
+
 # Rows that the specification holds at the typical corner alone, or that gate nothing
 unjudged=(main_band_tt idd_cal pushing)
 
@@ -39,15 +47,15 @@ run() {
 }
 
 # Run each block's shortest bench at each crossing
-for bench in $CROSSING_BENCHES; do
-    for corner in $CROSSING_CORNERS; do
+for bench in "${benches[@]}"; do
+    for corner in "${corners[@]}"; do
         run "$bench" "$corner"
     done
 done
 
 # Run the whole circuit where the band sits highest and lowest
-for corner in $CROSSING_TOP_CORNERS; do
-    run top "$corner" "$CROSSING_TOP_AT"
+for corner in "${top_corners[@]}"; do
+    run top "$corner" "$top_at"
 done
 
 if [ "${#failed[@]}" -gt 0 ]; then

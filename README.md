@@ -129,9 +129,9 @@ The in-circuit trip, interpolated between the two trials that bracket it, lies w
 
 Every row is met at every corner except pair_voltage_limit at ss_cold, a static proxy that stands in `signoff/pending` with four recorded attempts, while the whole circuit calibrates to 0.787 V there and the staircase reaches 0.9645 V at code 31. The pushing stretch row is missed, because the tank common mode follows the supply. The largest strobe error, 7.43 mV at ss_hot, belongs to the trial at code 24, about 100 mV above the trip, where vpk - vrep read 37.2 mV at the strobe against the 39.7 mV that it settles to. The search's testbench gives no failure and no unknown output after reset, and the routed search logic has 0.865 ns of setup slack and 0.112 ns of hold slack over the slow and fast corners with a 5% derate, with no route violation. All three planted faults of the macro's configuration were caught. `signoff/pending` lists every open item. The datasheet is `doc/datasheet.md`.
 
-With vrefp moved by the detector's +3 sigma trip shift (22 mV), top at ss_cold calibrates to code 20 (0.812 V) and reaches 0.938 V after the supply moves to 1.32 V (`signoff sim -j 1 signoff/bauvco.toml top --corner ss_cold --at vrefp_v=0.867`, outside CI, recorded in the design review under E8).
+With vrefp moved by the detector's +3 sigma trip shift (22 mV), top at ss_cold calibrated to code 20 (0.812 V) and reached 0.938 V after the supply moved to 1.32 V (extracted core, `signoff sim -j 1 signoff/bauvco.toml top --corner ss_cold --at vrefp_v=0.867` at b946be1, outside CI, recorded in the design review under E8). That run predates the present varactor width and was not repeated.
 
-The band sits highest at ss, 1.08 V and 85 C with best-case passives, and lowest at ff, 1.32 V and 85 C with worst-case passives, two crossings that the sign-off corners do not reach. There the whole circuit with a 5 ps step ceiling gives 2.3879 GHz at vtune 0.1 V and 2.5255 GHz at vtune 1.1 V, and meets each of its rows that the specification holds at every corner (`make crossings` on the sources of 7642861, recorded in `doc/crossings.md`).
+The band sits highest at ss, 1.08 V and 85 C with best-case passives, and lowest at ff, 1.32 V and 85 C with worst-case passives, two crossings that the sign-off corners do not reach. There the whole circuit, extracted, with a 5 ps step ceiling gives 2.3879 GHz at vtune 0.1 V and 2.5255 GHz at vtune 1.1 V, and meets each of its rows that the specification holds at every corner (`make crossings` on the sources of 7642861, recorded in `doc/crossings.md`).
 
 The top bench took 10.4 minutes of CPU at tt on the first drawn core (`signoff sim -j 1 signoff/bauvco.toml top --corner tt` at c947473, 0.955 us of transient), and 10.1 minutes at ss_cold on the redrawn core (the vrefp run above). With the calibration path extracted as well it took 7.2 minutes at ss_cold (`signoff sim -j 1 signoff/bauvco.toml top --corner ss_cold` on the sources of 592f512). Its frequencies read 3 to 5 MHz low against a 5 ps step ceiling (top at tt at both ceilings, 2026-12-24, in the note "Top bench overran its time-out"). At a 5 ps ceiling it took 16 minutes at ss_hot_bcs and 20 minutes at ff_hot_wcs (the crossing runs above).
 

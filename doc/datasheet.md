@@ -69,7 +69,7 @@ Seven of the macro's eleven blocks are drawn. The LO path and the pin buffers ar
 | comparator | 14.6 x 24.4 | 356 |
 | nbias | 40.4 x 18.4 | 741 |
 
-The model is within its limit at every code and every corner. The supply pushing misses its stretch target of 20 MHz/V, because the tank's common mode, and with it the varactor bias, follows the supply. The amplitude after the supply moves comes from a calibration at the nominal detector. With the detector's trip 3 sigma high (26 mV) at ss_cold, the search keeps code 20 (0.812 V) and the amplitude reaches 0.938 V at 1.32 V. If your supply can move by that much after enable, calibrate again after it settles.
+The model is within its limit at every code and every corner. The supply pushing misses its stretch target of 20 MHz/V, because the tank's common mode, and with it the varactor bias, follows the supply. The amplitude after the supply moves comes from a calibration at the nominal detector. With the detector's trip 3 sigma high (26 mV) at ss_cold, the search kept code 20 (0.812 V) and the amplitude reached 0.938 V at 1.32 V (extracted core, top at ss_cold with vrefp raised by 22 mV at b946be1, before the varactors were widened to their present size). If your supply can move by that much after enable, calibrate again after it settles.
 
 The plots in this datasheet are drawn by `scripts/plots.py` from the output folder of the run named in each title.
 
@@ -83,7 +83,7 @@ The amplitude rises with the code from the oscillation's onset, between codes 2 
 
 The varactors alone cover the band at every corner. Because the tank's common mode sets the varactors' bias together with vtune, the band moves with process and temperature by about 130 MHz, and the locking loop must be able to drive vtune across 0.1 to 1.1 V. The calibrated amplitude stays between 0.75 and 0.85 V at the vtune that gives each band edge.
 
-The band sits highest with slow transistors at 1.08 V and 85 C with best-case capacitors, where vtune 0.1 V gives 2.388 GHz, and lowest with fast transistors at 1.32 V and 85 C with worst-case capacitors, where vtune 1.1 V gives 2.526 GHz. These two figures come from the whole circuit at a 5 ps step ceiling (`make crossings` on the sources of 7642861). The plotted curves come from a 10 ps ceiling, which reads 3 to 5 MHz low.
+The band sits highest with slow transistors at 1.08 V and 85 C with best-case capacitors, where vtune 0.1 V gives 2.388 GHz, and lowest with fast transistors at 1.32 V and 85 C with worst-case capacitors, where vtune 1.1 V gives 2.526 GHz. These two figures come from the whole circuit, extracted, at a 5 ps step ceiling (`make crossings` on the sources of 7642861). The plotted curves come from a 10 ps ceiling, which reads 3 to 5 MHz low.
 
 ![Frequency against vtune](frequency-vtune.png)
 
