@@ -51,7 +51,7 @@ With en low, the tail DAC's bit drivers and bias feed, nbias, the detector, the 
 
 `model/bauvco.va` is a Verilog-A model of the macro for system simulation. It gives the frequency against vtune and the differential peak amplitude against code, A = (4/pi) I Rp scaled by the pair's current gain, with a describing-function onset and a soft clip at the voltage limit. The tail current follows the DAC's compression, I = N i_unit / (1 + sqrt(N i_unit / i_half)) for N units on, the keep-alive unit included. The bench model_amp fits its parameters at each corner from operating points of the tail DAC, an AC run of the tank and a sine drive of the pair at seven codes, then compares it with the extracted core stepped through every code. The same staircase gives the amplitude at code 31, which must reach 0.95 V so that the search can rise above the window at every corner. The datasheet (`doc/datasheet.md`) explains how to use it.
 
-The phase noise is an estimate, because ngspice has no periodic noise analysis. The bench pn_est finds the calibrated code again by replaying the search on transistors, then evaluates Leeson's formula with Rael's noise factor from Q and Rp (AC), the amplitude (transient), and gamma and the tail's g_do (noise and operating-point runs). Flicker noise of the pair is not included.
+The phase noise is an estimate, because ngspice has no periodic noise analysis. The bench pn_est finds the calibrated code again by replaying the search on transistors, then evaluates Leeson's formula with Rael's noise factor from Q and Rp (AC), the amplitude (transient), and gamma and the tail's g_do (noise and operating-point runs). It leaves out the pair's flicker noise and the tail current's low-frequency noise, which moves the frequency because the frequency depends on the tail current, so the estimate may be optimistic at 1 MHz as well.
 
 The search has its own testbench, `benches/sar_tb.sv`, which runs in Icarus around the amplitude model and covers every target code, both railed ends, en dropped during a search and the clock stopped after done. `benches/sar_reset.sv` checks that no output is unknown after reset. `scripts/sar_flow.sh` takes `rtl/amp_cal.sv` through the stock OpenROAD flow for ihp-sg13g2 (`flow/amp_cal/`) and times the routed block at the slow and fast corners with a 5% derate.
 

@@ -32,7 +32,7 @@ bauvco is a 2.4 GHz complementary LC VCO hard macro for IHP SG13G2. You connect 
 
 ## Calibrating and powering down
 
-Raise en with clk running. The search waits two clock cycles for its synchroniser, then tries code 16 for eight cycles so that the oscillator can start from rest, and each further bit for four cycles. The comparator is strobed in the last cycle of each trial, and the bit is kept when the amplitude reads below the trip. done rises 27 clock edges after en (about 0.53 us), and railed rises with it if the search ended at code 0 or 31, which means the amplitude target could not be reached. After done the code holds, and you can stop clk. To calibrate again, for example after a large change of supply or temperature, drop en and raise it again. en clears the search asynchronously, so the new search starts from code 16 whatever state the old one was in.
+Raise en with clk running, once vdd has settled within 1.08 to 1.32 V. A search made while vdd is still rising finds its code at a lower supply than the one it then runs at, and the amplitude can end above its window once the supply settles. The search waits two clock cycles for its synchroniser, then tries code 16 for eight cycles so that the oscillator can start from rest, and each further bit for four cycles. The comparator is strobed in the last cycle of each trial, and the bit is kept when the amplitude reads below the trip. done rises 27 clock edges after en (about 0.53 us), and railed rises with it if the search ended at code 0 or 31, which means the amplitude target could not be reached. After done the code holds, and you can stop clk. To calibrate again, for example after a large change of supply or temperature, drop en and raise it again. en clears the search asynchronously, so the new search starts from code 16 whatever state the old one was in.
 
 With en low, every path from vdd is off and the macro draws leakage only. The tail DAC's reference diode stays biased from iref, whose current comes from outside the macro.
 
@@ -89,7 +89,7 @@ The band sits highest with slow transistors at 1.08 V and 85 C with best-case ca
 
 ## Phase noise
 
-The phase noise is an estimate from Leeson's formula with Rael's noise factor for the complementary pair, because ngspice has no periodic noise analysis. At each corner, the bench finds the calibrated code by replaying the search on transistors, and then reads Q and Rp from an AC run of the tank, the amplitude from a transient, and gamma and the tail's g_do from noise and operating-point runs. The kit gives the pair's PMOS a gamma of 1.36 to 1.93, so Rael's F is 6.4 to 12.2. Flicker noise of the pair is not included, so the estimate may be optimistic at small offsets.
+The phase noise is an estimate from Leeson's formula with Rael's noise factor for the complementary pair, because ngspice has no periodic noise analysis. At each corner, the bench finds the calibrated code by replaying the search on transistors, and then reads Q and Rp from an AC run of the tank, the amplitude from a transient, and gamma and the tail's g_do from noise and operating-point runs. The kit gives the pair's PMOS a gamma of 1.36 to 1.93, so Rael's F is 6.4 to 12.2. The estimate leaves out the pair's flicker noise. It also leaves out the tail current's low-frequency noise, from the tail DAC's flicker noise and from any noise on the iref current, which moves the frequency because the frequency depends on the tail current. The estimate may therefore be optimistic at small offsets and at 1 MHz as well.
 
 | part of the estimate | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
