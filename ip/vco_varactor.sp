@@ -5,8 +5,9 @@
 * Accumulation varactor bank, wells on vtune
 * Nine cells of 9.52/0.8 um by 10 give 638 fF of small-signal swing from vtune
 * 0.1 to 1.1 V (varactor_ac at tt). The width places the band. Each 0.1 um
-* lowers it by about 9 MHz, and 9.52 um leaves vtune 0.1 V at ss with bcs
-* passives and vtune 0.6 V at tt about equally far below and above 2.400 GHz.
+* lowers it by about 9 MHz, and 9.52 um leaves vtune 0.1 V at ss, 1.08 V,
+* 85 C with best-case passives and vtune 0.6 V at tt about equally far below
+* and above 2.400 GHz.
 * Above about 52 C the kit's well diode dsubw gets a negative junction
 * potential under ngspice's default TLEVC = 0 law, and transient and AC
 * analyses fail. Benches must set altermod PATH.xvN:dsubw tlevc = 1 for

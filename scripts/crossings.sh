@@ -7,6 +7,7 @@ out=$root/build/crossings
 config=benches/crossings/crossings.toml
 mkdir -p "$out"
 cd "$root"
+: >"$out/summary.txt"
 
 # Benches and corners
 # top runs only where the band sits highest and lowest, at a step ceiling fine

@@ -83,7 +83,7 @@ The amplitude rises with the code from the oscillation's onset, between codes 2 
 
 The varactors alone cover the band at every corner. Because the tank's common mode sets the varactors' bias together with vtune, the band moves with process and temperature by about 130 MHz, and the locking loop must be able to drive vtune across 0.1 to 1.1 V. The calibrated amplitude stays between 0.75 and 0.85 V at the vtune that gives each band edge.
 
-The band sits highest with slow transistors at 1.08 V and 85 C with best-case capacitors, where vtune 0.1 V gives 2.388 GHz, and lowest with fast transistors at 1.32 V and 85 C with worst-case capacitors, where vtune 1.1 V gives 2.526 GHz. These two figures come from the whole circuit, extracted, at a 5 ps step ceiling (`make crossings` on the sources of 7642861). The plotted curves come from a 10 ps ceiling, which reads 3 to 5 MHz low.
+The band sits highest with slow transistors at 1.08 V and 85 C with best-case passives, where vtune 0.1 V gives 2.388 GHz, and lowest with fast transistors at 1.32 V and 85 C with worst-case passives, where vtune 1.1 V gives 2.526 GHz. These two figures come from the whole circuit, extracted, at a 5 ps step ceiling (`make crossings` on the sources of 7642861). The plotted curves come from a 10 ps ceiling, which reads 3 to 5 MHz low.
 
 ![Frequency against vtune](frequency-vtune.png)
 
